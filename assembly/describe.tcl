@@ -1,0 +1,157 @@
+# Cell descriptions and the check that the assembly runs before it draws.
+# A row lists diffusion nets and gates in turn: {net gate net gate net}.
+
+namespace eval describe {
+    variable cells {}
+    variable keys {function inputs twin pmos nmos rows}
+    variable device_keys {d g s w}
+}
+
+proc cell {name body} {
+    describe::add $name $body
+}
+
+proc describe::fail {name args} {
+    error "cell $name: [join $args {, }]"
+}
+
+proc describe::add {name body} {
+    variable cells
+    variable keys
+    if {[catch {dict size $body}]} {
+        fail $name "the description is not a list of keys and values"
+    }
+    foreach key [dict keys $body] {
+        if {$key ni $keys} {
+            fail $name "unknown key '$key'; the keys are [join $keys {, }]"
+        }
+    }
+    foreach key $keys {
+        if {![dict exists $body $key]} {
+            fail $name "the key '$key' is missing"
+        }
+    }
+    dict set cells $name $body
+}
+
+proc describe::load {path} {
+    variable cells
+    set cells {}
+    if {![file readable $path]} {
+        error "describe: no description at $path"
+    }
+    if {[catch {source $path} message]} {
+        error "describe: $path could not be read: $message"
+    }
+    if {[dict size $cells] != 1} {
+        error "describe: $path holds [dict size $cells] cells; one is expected"
+    }
+    set name [lindex [dict keys $cells] 0]
+    check $name [dict get $cells $name]
+    return [list $name [dict get $cells $name]]
+}
+
+# Devices of one kind: {name {d net g net s net w width}}.
+proc describe::devices {name kind body} {
+    variable device_keys
+    set devices [dict get $body $kind]
+    if {[catch {dict size $devices}]} {
+        fail $name "the $kind devices are not a list of names and terminals"
+    }
+    dict for {device terminals} $devices {
+        if {[catch {dict size $terminals}]} {
+            fail $name "device $device is not a list of terminals"
+        }
+        foreach key $device_keys {
+            if {![dict exists $terminals $key]} {
+                fail $name "device $device has no '$key'"
+            }
+        }
+        if {![string is double -strict [dict get $terminals w]]} {
+            fail $name "device $device has width '[dict get $terminals w]'"
+        }
+    }
+    return $devices
+}
+
+proc describe::check {name body} {
+    set rows [dict get $body rows]
+    if {[catch {dict size $rows}] || [lsort [dict keys $rows]] ne {nmos pmos}} {
+        fail $name "rows must give one pmos and one nmos row"
+    }
+    set orders {}
+    foreach kind {pmos nmos} {
+        set devices [devices $name $kind $body]
+        set row [dict get $rows $kind]
+        set length [llength $row]
+        if {$length < 3 || $length % 2 == 0} {
+            fail $name "row $kind" "it must alternate nets and gates and begin and end with a net"
+        }
+        set nets {}
+        dict for {device terminals} $devices {
+            lappend nets [dict get $terminals d] [dict get $terminals s]
+        }
+
+        # Each gate column matches one device
+        set placed {}
+        set gates {}
+        for {set column 1} {$column < $length} {incr column 2} {
+            set gate [lindex $row $column]
+            set left [lindex $row [expr {$column - 1}]]
+            set right [lindex $row [expr {$column + 1}]]
+            set match {}
+            dict for {device terminals} $devices {
+                if {$device in $placed || [dict get $terminals g] ne $gate} {
+                    continue
+                }
+                set ends [lsort [list [dict get $terminals d] [dict get $terminals s]]]
+                if {$ends eq [lsort [list $left $right]]} {
+                    set match $device
+                    break
+                }
+            }
+            if {$match eq {}} {
+                fail $name "row $kind" "column [expr {$column + 1}]" \
+                    "no device has gate $gate between $left and $right"
+            }
+            lappend placed $match
+            lappend gates $gate
+        }
+        dict for {device terminals} $devices {
+            if {$device ni $placed} {
+                fail $name "row $kind" "no column" \
+                    "device $device (gate [dict get $terminals g]) stands in no column"
+            }
+        }
+
+        # Each net column is a terminal of some device
+        for {set column 0} {$column < $length} {incr column 2} {
+            set net [lindex $row $column]
+            if {$net ni $nets} {
+                fail $name "row $kind" "column [expr {$column + 1}]" "no device has the net $net"
+            }
+        }
+        dict set orders $kind $gates
+    }
+
+    # One poly line per input crosses both rows
+    set upper [dict get $orders pmos]
+    set lower [dict get $orders nmos]
+    if {[llength $upper] != [llength $lower]} {
+        fail $name "row nmos" "the pmos row has [llength $upper] gates and the nmos row [llength $lower]"
+    }
+    set column 2
+    foreach up $upper down $lower {
+        if {$up ne $down} {
+            fail $name "row nmos" "column $column" \
+                "gate $down under gate $up of the pmos row; the gate order must match"
+        }
+        incr column 2
+    }
+    foreach input [dict get $body inputs] {
+        if {$input ni $upper} {
+            fail $name "input $input drives no gate"
+        }
+    }
+    return $body
+}

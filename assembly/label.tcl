@@ -1,0 +1,48 @@
+# Pin labels and ports in hd order with SLEEP added.
+
+namespace eval label {}
+
+proc label::order {inputs} {
+    return [concat $inputs {SLEEP VGND VNB VPB VPWR Y}]
+}
+
+proc label::kind {pin} {
+    switch -- $pin {
+        VGND {return {ground bidirectional}}
+        VNB {return {ground bidirectional}}
+        VPWR {return {power bidirectional}}
+        VPB {return {power bidirectional}}
+        Y {return {signal output}}
+        default {return {signal input}}
+    }
+}
+
+proc label::pin {pin layer rectangle index} {
+    lassign [kind $pin] use class
+    box {*}[lmap value $rectangle {shape::um $value}]
+    label $pin FreeSans 0.1um 0 0 0 c $layer
+    port make $index
+    port use $use
+    port class $class
+}
+
+# pins: {name rectangle} for the inputs, Y and SLEEP on li1.
+proc label::cell {inputs pins width} {
+    set order [order $inputs]
+    set index(VGND) [expr {[lsearch $order VGND] + 1}]
+    set half [expr {$frame::rail / 2.0}]
+    set tag 0.17
+    foreach pin [concat $inputs {SLEEP Y}] {
+        label::pin $pin li [dict get $pins $pin] [expr {[lsearch $order $pin] + 1}]
+    }
+    foreach y [list 0 $frame::height] {
+        label::pin VGND metal1 [list 0 [expr {$y - $half}] $width [expr {$y + $half}]] $index(VGND)
+    }
+    set middle [expr {$frame::height / 2.0}]
+    label::pin VPWR metal1 [list 0 [expr {$middle - $half}] $width [expr {$middle + $half}]] \
+        [expr {[lsearch $order VPWR] + 1}]
+    label::pin VPB nwell [list 0.14 [expr {$middle - $tag / 2}] [expr {0.14 + $tag}] [expr {$middle + $tag / 2}]] \
+        [expr {[lsearch $order VPB] + 1}]
+    label::pin VNB pwell [list 0.14 [expr {-$tag / 2}] [expr {0.14 + $tag}] [expr {$tag / 2}]] \
+        [expr {[lsearch $order VNB] + 1}]
+}

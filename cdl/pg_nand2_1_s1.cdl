@@ -1,0 +1,11 @@
+* pg_nand2_1 in configuration S1: VVDD switched through header 1.
+* Written directly from the plan, not derived from the layout.
+* The drain D2 of header 2 carries no contact and is an open net.
+.subckt pg_nand2_1_s1 A B SLEEP VGND VNB VPB VPWR Y
+XMP1 Y A VVDD VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XMP2 Y B VVDD VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XMN1 Y A n1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMN2 n1 B VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMH1 VVDD SLEEP VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.865 l=0.15
+XMH2 D2 SLEEP VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.865 l=0.15
+.ends pg_nand2_1_s1

@@ -1,0 +1,10 @@
+* pg_nand2_1 in configuration S2: VVDD switched through both headers in parallel.
+* Written directly from the plan, not derived from the layout.
+.subckt pg_nand2_1_s2 A B SLEEP VGND VNB VPB VPWR Y
+XMP1 Y A VVDD VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XMP2 Y B VVDD VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XMN1 Y A n1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMN2 n1 B VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMH1 VVDD SLEEP VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.865 l=0.15
+XMH2 VVDD SLEEP VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.865 l=0.15
+.ends pg_nand2_1_s2

@@ -1,0 +1,114 @@
+# Fingered FET over Magic's gencell, with every licon drawn as its own tile.
+# Magic writes the cuts of a contact area at the kit's spacing whatever our
+# rules say, so gencell draws the device and we replace its contact areas.
+
+namespace eval fet {
+    variable cut 0.17
+    variable length 0.15
+    variable devices {
+        nfet_01v8     {generator sky130::sky130_fd_pr__nfet_01v8     diffusion ndiff contact ndc}
+        pfet_01v8     {generator sky130::sky130_fd_pr__pfet_01v8     diffusion pdiff contact pdc}
+        pfet_01v8_hvt {generator sky130::sky130_fd_pr__pfet_01v8_hvt diffusion pdiff contact pdc}
+    }
+}
+
+# Least diffusion width that holds two licons at our spacing.
+proc fet::least_width {} {
+    variable cut
+    return [expr {2 * $cut + [relaxed::value licon.2] + 2 * [relaxed::value licon.5a]}]
+}
+
+# Licon positions along one span: as many as fit at our spacing, packed
+# from its start, and at least two.
+proc fet::cut_offsets {start end} {
+    variable cut
+    set spacing [relaxed::value licon.2]
+    set room [expr {$end - $start}]
+    set count [expr {int(floor(($room - $cut) / ($cut + $spacing) + 1e-6)) + 1}]
+    if {$count < 2} {
+        error "fet: a span of [format %.3f $room] um holds fewer than two cuts"
+    }
+    set offsets {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend offsets [shape::snap [expr {$start + $index * ($cut + $spacing)}]]
+    }
+    return $offsets
+}
+
+proc fet::check_width {device name width contacted} {
+    if {[llength $contacted] && $width < [least_width] - 1e-6} {
+        error "fet: $name ($device) has W [format %.2f $width] um; a contacted column needs at least [format %.2f [least_width]] um for two licons"
+    }
+}
+
+# Width of the diffusion of fingers gates at the contacted pitch.
+proc fet::diffusion_width {fingers pitch} {
+    variable cut
+    return [expr {2 * ([relaxed::value licon.5a] + $cut / 2.0) + $fingers * $pitch}]
+}
+
+# Draw device NAME with nf fingers at the contacted pitch, diffusion
+# lower-left at (x, y). contacted lists the columns (0 to nf) that get licons.
+# Returns a dict: columns (x centres), gates (x of each gate's left edge),
+# diffusion {x1 y1 x2 y2} and cuts {column {y1 y2 ...}}.
+proc fet::draw {device name x y width fingers contacted pitch} {
+    variable devices
+    variable cut
+    variable length
+    if {![dict exists $devices $device]} {
+        error "fet: $name uses $device, which is not one of [dict keys $devices]"
+    }
+    check_width $device $name $width $contacted
+    set kind [dict get $devices $device]
+    set diffusion [dict get $kind diffusion]
+    set contact [dict get $kind contact]
+    set enclosure [relaxed::value licon.5a]
+    set gap [expr {($pitch - $length - $cut) / 2.0}]
+    if {$gap < [relaxed::value licon.11] - 1e-6} {
+        error "fet: pitch $pitch leaves [format %.3f $gap] um from licon to gate, under licon.11"
+    }
+
+    # Device from gencell
+    box 0 0 0 0
+    magic::gencell [dict get $kind generator] $name \
+        w $width l $length nf $fingers m 1 guard 0 topc 0 botc 0 \
+        viasrc 0 viadrn 0 viagate 0 min_effl 0 min_allc 0 \
+        dev_sub_type {} \
+        gate_to_diffcont [expr {$gap + $cut / 2.0}] \
+        diff_surround $enclosure \
+        gate_extension [relaxed::value poly.8] \
+        diff_extension [relaxed::value poly.7]
+    select cell $name
+    move to [shape::um $x] [shape::um [expr {$y - [relaxed::value poly.8]}]]
+    select clear
+    flatten -doinplace $name
+
+    # Own cuts in place of the contact areas
+    set top [expr {$y + $width}]
+    set columns {}
+    set gates {}
+    set cuts {}
+    for {set column 0} {$column <= $fingers} {incr column} {
+        set centre [expr {$x + $enclosure + $cut / 2.0 + $column * $pitch}]
+        lappend columns $centre
+        if {$column < $fingers} {
+            lappend gates [expr {$centre + $cut / 2.0 + $gap}]
+        }
+        set x1 [expr {$centre - $cut / 2.0}]
+        set x2 [expr {$centre + $cut / 2.0}]
+        shape::erase $contact $x1 $y $x2 $top
+        shape::erase li $x1 [expr {$y - 0.1}] $x2 [expr {$top + 0.1}]
+        shape::paint $diffusion $x1 $y $x2 $top
+        if {$column in $contacted} {
+            set offsets [cut_offsets [expr {$y + $enclosure}] [expr {$top - $enclosure}]]
+            foreach offset $offsets {
+                shape::paint $contact $x1 $offset $x2 [expr {$offset + $cut}]
+            }
+            shape::paint li $x1 [lindex $offsets 0] $x2 [expr {[lindex $offsets end] + $cut}]
+            dict set cuts $column $offsets
+        }
+    }
+    set right [expr {[lindex $columns end] + $cut / 2.0 + $enclosure}]
+    return [dict create columns $columns gates $gates \
+        diffusion [list $x $y $right $top] cuts $cuts]
+}
