@@ -64,10 +64,15 @@ test: all
 signoff: all
 	signoff run signoff/vuvia.toml
 
-check: all
+# Views, tests and sign-off, each timed; the list of open items last
+check:
 	@status=0; \
-	tclsh tests/run.tcl || status=1; \
-	signoff run signoff/vuvia.toml || status=1; \
+	mark=$$(date +%s); $(MAKE) --no-print-directory all gds || status=1; \
+	echo "time: views $$(( $$(date +%s) - mark )) s"; \
+	mark=$$(date +%s); tclsh tests/run.tcl || status=1; \
+	echo "time: tests $$(( $$(date +%s) - mark )) s"; \
+	mark=$$(date +%s); signoff run signoff/vuvia.toml || status=1; \
+	echo "time: signoff $$(( $$(date +%s) - mark )) s"; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
 

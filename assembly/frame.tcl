@@ -47,8 +47,8 @@ proc frame::stack {nmos_width pmos_width header_width} {
 proc frame::check_stack {nmos_width pmos_width header_width} {
     variable nwell_top
     lassign [stack $nmos_width $pmos_width $header_width] total parts
-    if {abs($total - $nwell_top) > 1e-6} {
-        error "frame: the stack [join $parts { + }] = $total um differs from the nwell top $nwell_top um"
+    if {$total > $nwell_top + 1e-6} {
+        error "frame: the stack [join $parts { + }] = $total um rises above the nwell top $nwell_top um"
     }
     return $total
 }

@@ -6,6 +6,6 @@ XMP1 Y A VVDD VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
 XMP2 Y B VVDD VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
 XMN1 Y A n1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMN2 n1 B VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMH1 VVDD SLEEP VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.865 l=0.15
-XMH2 D2 SLEEP VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.865 l=0.15
+XMH1 VVDD SLEEP VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.86 l=0.15
+XMH2 D2 SLEEP VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.86 l=0.15
 .ends pg_nand2_1_s1

@@ -36,6 +36,11 @@ proc fet::cut_offsets {start end} {
 }
 
 proc fet::check_width {device name width contacted} {
+    # gencell draws the device about its centre, so an odd 5 nm width
+    # would come out a grid step wider than asked.
+    if {abs($width * 100 - round($width * 100)) > 1e-6} {
+        error "fet: $name ($device) has W $width um; W must be a whole number of 10 nm"
+    }
     if {[llength $contacted] && $width < [least_width] - 1e-6} {
         error "fet: $name ($device) has W [format %.2f $width] um; a contacted column needs at least [format %.2f [least_width]] um for two licons"
     }

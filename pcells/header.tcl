@@ -5,7 +5,7 @@
 #   B   mcon pair from VVDD to the widened VPWR rail   S0
 
 namespace eval header {
-    variable width 0.865
+    variable width 0.86
     variable fingers 2
     variable sites {
         S0 {D1 0 D2 0 B 1}

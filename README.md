@@ -1,0 +1,36 @@
+# vuvia-header
+
+vuvia-header is a SKY130 standard-cell library of fine-grained power-gated complex gates. Each gate is a double-height cell: the logic sits in the lower row, and two pfet_01v8_hvt headers in the upper row switch an internal supply VVDD from VPWR under the pin SLEEP. Every gate comes in three configurations that share one footprint and differ only in contact cuts.
+
+| configuration | VVDD | use |
+| --- | --- | --- |
+| S0 | tied to VPWR through the bypass cuts | fastest, no leakage saving |
+| S1 | switched through one header | least sleep leakage |
+| S2 | switched through both headers | between the two in speed |
+
+The cells sit on their own site, pgdbl (0.46 by 5.44 um), whose rows lie over two sky130_fd_sc_hd rows, so the cells abut hd cells in every flip. The layouts are drawn by our Magic Tcl PCells, and the sign-off command judges them against the kit's rules. The design is described in doc/design.rst and its review in doc/design_review.rst.
+
+## Setting up a fresh machine
+
+```sh
+make          # builds every view: .mag, LEF and Verilog under build/
+make check    # runs the tests and sign-off, then prints signoff/pending
+```
+
+`make views` copies the built views over the committed ones in mag/, lef/ and verilog/. The sign-off compares the two, so commit the copies together with the change that made them.
+
+## Tools
+
+The project needs the sign-off command `signoff`, which is installed on the machine and is not part of this repository. `make check` runs `signoff run signoff/vuvia.toml`, and the last line it prints decides: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending with its reason.
+
+The other tools are used where they lie, with the kit under `$PDK_ROOT` (the kit sky130A by default, or `make PDK=...`).
+
+| tool | used for | version check |
+| --- | --- | --- |
+| Magic | layout, GDS and LEF | `magic -dnull -noconsole --version` |
+| netgen | LVS, through signoff | `netgen -batch quit` |
+| ngspice | simulation, through signoff and the benches | `ngspice --version` |
+| KLayout | DRC through signoff, and the GDS tests | `klayout -v` |
+| Tcl | the build and the tests | `echo 'puts [info patchlevel]' \| tclsh` |
+
+.ci/run installs the Debian packages it uses, prints these versions, runs `make check` and prints the time of each part.
