@@ -92,6 +92,14 @@ proc describe::check {name body} {
             lappend nets [dict get $terminals d] [dict get $terminals s]
         }
 
+        # Each net column is a terminal of some device
+        for {set column 0} {$column < $length} {incr column 2} {
+            set net [lindex $row $column]
+            if {$net ni $nets} {
+                fail $name "row $kind" "column [expr {$column + 1}]" "no device has the net $net"
+            }
+        }
+
         # Each gate column matches one device
         set placed {}
         set gates {}
@@ -124,13 +132,6 @@ proc describe::check {name body} {
             }
         }
 
-        # Each net column is a terminal of some device
-        for {set column 0} {$column < $length} {incr column 2} {
-            set net [lindex $row $column]
-            if {$net ni $nets} {
-                fail $name "row $kind" "column [expr {$column + 1}]" "no device has the net $net"
-            }
-        }
         dict set orders $kind $gates
     }
 

@@ -26,7 +26,10 @@ def limits():
     script += f"    source {{{ROOT / 'rules' / 'relaxed.tcl'}}}\n"
     script += "".join(f"    puts [relaxed::value {rule}]\n" for rule in rules)
     script += "} message]} {\n    puts stderr $message\n    exit 1\n}\n"
-    result = subprocess.run(["tclsh"], input=script, capture_output=True, text=True)
+    try:
+        result = subprocess.run(["tclsh"], input=script, capture_output=True, text=True)
+    except OSError as error:
+        raise Failure(f"tclsh could not run: {error}")
     values = result.stdout.split()
     if result.returncode or len(values) != len(rules):
         raise Failure(f"rules/relaxed.tcl gave no values for {', '.join(rules)}: {result.stderr.strip()}")
@@ -56,7 +59,7 @@ def place(box, dbu):
 
 
 # The two cuts an edge pair runs between, in a fixed order.
-def cut_pair(pair, cuts, dbu):
+def cut_pair(pair, cuts):
     boxes = []
     for edge in (pair.first, pair.second):
         for cut in cuts:
@@ -66,7 +69,10 @@ def cut_pair(pair, cuts, dbu):
                 break
         else:
             boxes.append(edge.bbox())
-    boxes.sort(key=lambda box: (box.left, box.bottom))
+    return tuple(sorted(boxes, key=lambda box: (box.left, box.bottom)))
+
+
+def between(boxes, dbu):
     return " and ".join(place(box, dbu) for box in boxes)
 
 
@@ -87,15 +93,22 @@ def audit(layout, cell, values):
         box = region.bbox()
         reach = box.width() + box.height() + 1
         pairs = list(region.isolated_check(reach, False, db.Metrics.Euclidian).each())
+        if not pairs:
+            raise Failure(f"the space check found no pair among {len(cuts)} {name} cuts")
         least = min(pairs, key=lambda pair: pair.distance())
         print(f"{name}: {len(cuts)} cuts, least spacing {least.distance() * dbu:.3f} um "
-              f"between {cut_pair(least, cuts, dbu)}")
+              f"between {between(cut_pair(least, cuts), dbu)}")
 
+        # A diagonal pair yields two edge pairs, so each cut pair is reported once
         limit = round(values[rule] / dbu)
+        closest = {}
         for pair in region.isolated_check(limit, False, db.Metrics.Euclidian).each():
-            offences += 1
-            print(f"{rule}: {pair.distance() * dbu:.3f} um under {limit * dbu:.3f} um "
-                  f"between {cut_pair(pair, cuts, dbu)}")
+            boxes = cut_pair(pair, cuts)
+            closest[boxes] = min(closest.get(boxes, limit), pair.distance())
+        for boxes, distance in sorted(closest.items(), key=lambda item: item[1]):
+            print(f"{rule}: {distance * dbu:.3f} um under {limit * dbu:.3f} um "
+                  f"between {between(boxes, dbu)}")
+        offences += len(closest)
     return offences
 
 
@@ -112,7 +125,7 @@ def main(arguments):
         print(f"spacing: {failure}")
         return 1
     if offences:
-        print(f"spacing: {name} has {offences} cut pairs closer than our rules")
+        print(f"spacing: {name} breaks licon.2 or ct.2")
         return 1
     print(f"spacing: {name} keeps licon.2 and ct.2")
     return 0

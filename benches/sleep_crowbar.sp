@@ -34,6 +34,16 @@ xr_high high high sleep 0 0 vpwr r_high z_high pg_nand2_1_s0
 vr_low  r_low  0 {vdd}
 vr_high r_high 0 {vdd}
 
+* The S1 driver with both inputs low once more, through the kit's isolation
+* cell. That cell holds X low while SLEEP is high. It sits on the always-on
+* supply, VPWR and VPB on one source of its own.
+xisolated_driver low low sleep 0 0 vpwr vpwr y_isolated_driver pg_nand2_1_s1
+xisolation y_isolated_driver sleep 0 0 isolation_supply isolation_supply x_isolation sky130_fd_sc_hd__lpflow_inputiso0p_1
+xisolated_receiver x_isolation high sleep 0 0 isolated_receiver_vpb isolated_receiver_vpwr z_isolated pg_nand2_1_s0
+visolation_supply isolation_supply 0 {vdd}
+visolated_receiver_vpwr isolated_receiver_vpwr 0 {vdd}
+visolated_receiver_vpb isolated_receiver_vpb 0 {vdd}
+
 vpwr vpwr 0 {vdd}
 vhigh high 0 {vdd}
 vlow low 0 0
@@ -60,4 +70,16 @@ foreach driver s1 s2
     echo "{$driver}_{$state}_receiver_over_a_high = $&over_high"
   end
 end
+let driver_y = v(y_isolated_driver)
+let isolation_x = v(x_isolation)
+let receiver_vpwr = -i(visolated_receiver_vpwr)
+let receiver_vpb = -i(visolated_receiver_vpb)
+let isolation_current = -i(visolation_supply)
+let over_direct = receiver_vpwr / (-i(vr_s1_00))
+echo "isolated_s1_00_driver_y = $&driver_y"
+echo "isolated_s1_00_isolation_cell_x = $&isolation_x"
+echo "isolated_s1_00_receiver_vpwr = $&receiver_vpwr"
+echo "isolated_s1_00_receiver_vpb = $&receiver_vpb"
+echo "isolated_s1_00_isolation_cell_supply = $&isolation_current"
+echo "isolated_s1_00_receiver_over_direct = $&over_direct"
 .endc

@@ -1,5 +1,6 @@
-# Magic batch script of the fet test: draws an nfet of W 0.65 with its middle
-# column uncontacted, writes its GDS, then tries W 0.64. Prints "result" lines.
+# Run in Magic by tests/test_fet.tcl, which reads the "result" lines.
+# The middle column of the W 0.65 device is left uncontacted. A width of
+# 0.865 um would come out 0.87 um, since gencell centres the device.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 foreach source {rules/relaxed.tcl pcells/shapes.tcl pcells/fet.tcl} {
@@ -15,6 +16,11 @@ if {[catch {
         puts "result refused $message"
     } else {
         puts "result accepted MN_narrow"
+    }
+    if {[catch {fet::draw pfet_01v8_hvt MH_off_grid 0 4 0.865 2 {0 1 2} 0.46} message]} {
+        puts "result off_grid $message"
+    } else {
+        puts "result accepted MH_off_grid"
     }
 } message]} {
     puts "result error $message"

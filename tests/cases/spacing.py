@@ -46,10 +46,10 @@ def main(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for name, tiles in CASES.items():
-        written = write(folder, name, tiles)
+        write(folder, name, tiles)
 
     # A file cut off halfway through
-    data = written.read_bytes()
+    data = (folder / "licon_at.gds").read_bytes()
     (folder / "garbled.gds").write_bytes(data[: len(data) // 2])
 
 

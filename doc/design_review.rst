@@ -1,0 +1,172 @@
+=====================================
+vuvia-header: design review table
+=====================================
+
+This table follows each finding of the plan's review ("vuvia-header: design review of the architecture") and of the review cases that came later, from the failing case to the test or run that covers it. Findings R1 to R12 are the plan review's. R13 to R18 came from sign-off runs of our first build and from reading its layout. C1 to C3 are the cases of the second review of the plan. A finding whose part is not built yet names the step of the plan ("vuvia-header: architecture", Order of work) that builds it, and stays in signoff/pending until its test exists.
+
+Unless a row says otherwise, "the sign-off run" is ``signoff run signoff/vuvia.toml`` on the three pg_nand2_1 cells, as ``make check`` runs it.
+
+Findings
+========
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 32 30
+
+   * - #
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run
+   * - R1
+     - header poly 0.115 um above the logic poly where the gates share x
+     - blocker
+     - header pdiff from 3.07 um, so its poly starts 0.25 um above the logic poly at 2.67 um
+     - the sign-off run's drc (kit KLayout deck and Magic's full rules) passes on S0, S1 and S2; doc/design.rst gives the stack as drawn. The relaxed audit comes in step 5.
+   * - R2
+     - nMOS poly 0.19 um from hd poly in the row below
+     - minor
+     - ndiff from 0.255 um, poly from 0.105 um
+     - the sign-off run's abutment, where each cell meets itself and others across both VGND rails; the routed block's DRC comes in step 3
+   * - R3
+     - an inner gate's contact pad 0.24 um from its neighbours at a 0.46 pitch
+     - major
+     - 0.48 pitch for cells with an inner gate contact; cells whose contacts all go outward take 0.46 (R15)
+     - step 4, with pg_aoi21_1
+   * - R4
+     - the description check accepted rows whose gate orders differ
+     - major
+     - assembly/describe.tcl refuses such a description with cell, row and column
+     - test describe_refuses_gate_order, with the case tests/cases/describe_gate_order.tcl
+   * - R5
+     - Magic writes kit cut spacing from any contact area
+     - major
+     - every licon and mcon is its own 0.17 um tile at our spacing
+     - tests spacing_* run audit/spacing.py on the written GDS of the three cells, and it finds two licon tiles 0.185 um apart and passes them at 0.19 um. The audit of every rule comes in step 5.
+   * - R6
+     - VPWR rail mcons at every site would short VVDD
+     - minor
+     - the VPWR rail carries no mcon of its own, only the header source pair and site B
+     - the sign-off run's lvs of S1 and S2, and the fault s1_with_bypass below, which LVS catches
+   * - R7
+     - the wake-up measure never triggers, and its hand check is 4 to 6 times off
+     - major
+     - measure from VVDD and Y discharged to Y at 90 %; see also C3
+     - step 6, the wake-up bench
+   * - R8
+     - signoff's logic check fails S1 and S2 in sleep
+     - major
+     - the Verilog model gives Y as x while SLEEP is high, and Liberty will carry legal = "!SLEEP"
+     - the sign-off run's logic check passes all three cells at tt and ss, not comparing the steps that Verilog gives as x. The Liberty part comes in step 2.
+   * - R9
+     - gmin sets sleep leakage and the sleeping VVDD
+     - minor
+     - one set of simulator options in the configuration's [spice]
+     - step 2, the gmin test; see the probe under C2
+   * - R10
+     - hd load grids differ by function
+     - minor
+     - each cell takes its twin's load axis
+     - step 2, the load-axis test
+   * - R11
+     - CI time on 2 cores far past 60 minutes
+     - major
+     - .ci/run prints the time of each part, and a shortfall is a row of signoff/pending
+     - the timed .ci/run of each landing
+   * - R12
+     - a hvtp gap at the side edges
+     - minor
+     - Magic derives HVTP from the header gates only, so the cell carries a mask hint that runs it from side edge to side edge, 2.72 to 4.19 um, as hd's
+     - the sign-off run's abutment, in every flip
+   * - R13
+     - the plan's nwell, raised to 4.27 um and set back 0.20 um from each side edge, leaves a notch 0.40 um wide between two of our cells (nwell.2a and Magic's hvi.5), and its corner comes 0.115 um from the header pdiff (Magic's diff/tap.8)
+     - blocker
+     - the nwell ends at hd's 4.135 um everywhere, so the header pdiff ends at 3.93 um and the headers are W 0.86 instead of 1.0
+     - the first build's sign-off run failed abutment with nwell.2a at 28 places and hvi.5 at 54, and drc with diff/tap.8; the sign-off run passes both now
+   * - R14
+     - Magic derives NSDM, PSDM and HVTP from the devices, so they stop short of the side edges and leave gaps under 0.38 um to hd's implants
+     - blocker
+     - mask hints to hd's extents, written into the saved .mag by assembly/build.tcl, because Magic 8.3.629 saves hints set in a session as empty strings
+     - the first build failed drc and abutment with nsdm.1 and psdm.1; the sign-off run passes both now
+   * - R15
+     - NSDM over our ndiff rises to 1.03 um, 0.365 um below a tap cell's NSDM, so it cannot reach the side edges, and two of our cells then leave a gap of 0.34 um
+     - blocker
+     - ndiff stays 0.315 um from the side edges, which fits pg_nand2_1 in 4 sites at a 0.46 pitch (licon.11 on each side of the cut)
+     - a build at 0.48 failed abutment with nsdm.1 at 27 places; the sign-off run passes now
+   * - R16
+     - Magic's full rules ask for 0.08 um of poly past a licon on two opposite sides (licon.8a), which the relaxed table lacked
+     - major
+     - row licon.8a, kit 0.08, ours 0.10, used by the gate and SLEEP pads
+     - the first build failed drc with licon.8a at 12 places a cell; test relaxed_rows_at_least_kit
+   * - R17
+     - gencell centres the device, so W 0.865 came out 0.87 um, which LVS accepted within 1 % while the nwell around it fell to 0.195 um
+     - major
+     - fet.tcl refuses a width that is no whole number of 10 nm
+     - test fet_refuses_width_off_10nm_grid
+   * - R18
+     - in a row of parallel nMOS (pg_nor2_1's VGND A Y B VGND), neighbouring contacted columns take li1 0.33 um wide to meet li.5 near the rail, which leaves 0.13 um between them at a 0.46 pitch
+     - major
+     - not built yet; the nMOS columns of such rows need another li1 shape or a wider pitch
+     - step 4, with pg_nor2_1
+   * - C1
+     - an S0 gate read by a sleeping S1 or S2 gate draws microamps through its whole sleep
+     - major
+     - a cell that stays powered during sleep, S0 on the same SLEEP net included, reads a pg output only through an isolation cell; doc/design.rst says so. The check of mapped netlists and the block comes in step 3.
+     - bench sleep_crowbar, below
+   * - C2
+     - sleep leakage counted at VPWR alone misses the n-well current through VPB
+     - major
+     - the leakage bench of the specification's rows, Liberty and the datasheets count VPWR and VPB together
+     - bench sleep_well_current, below; the leakage bench comes in step 2
+   * - C3
+     - wake-up has no Liberty arc and no Verilog path, and the datasheet's figure at the middle load hides a wake-up about 11 times longer at the largest load
+     - major
+     - wake-up from SLEEP falling to Y as a Liberty arc over the slew and load grid and a Verilog path delay, and the largest load's figure on the datasheet
+     - bench wake_load, below; the arcs come in step 2 and the datasheet in step 6
+
+The planted fault
+=================
+
+The patch tests/faults/s1_with_bypass.patch adds site B to pg_nand2_1_s1, so its two mcons tie VVDD to the widened VPWR rail. The sign-off run lists it as a fault that lvs must catch. We applied it to a copy of the sources, ran ``make all``, copied the built LEF over the committed one and ran ``signoff run signoff/vuvia.toml --only drc,lef,abutment,lvs``. The report was this.
+
+.. code-block:: text
+
+   PASS  lef          9 of 9 items passed, 2 s
+   FAIL  lvs          5 of 6 items passed, 2 s
+           fail pg_nand2_1_s1: 10 nets in the layout, 11 in the schematic; in the layout, port VPWR also has 2 pfet_01v8 source/drain, 1 pfet_01v8_hvt source/drain; unmatched nets of the schematic: vvdd (2 pfet_01v8 source/drain, 1 pfet_01v8_hvt source/drain)
+   PASS  drc          3 of 3 items passed, 6 s
+   PASS  abutment     1 of 1 items passed, 8 s
+   SIGNOFF FAIL vuvia (not signed off): 3 passed; failed: lvs
+
+With the committed LEF in place of the built one, lef passed as well. So drc, lef and abutment pass on the copy and only lvs fails, as the plan asks of this fault.
+
+Probes of C1 to C3
+==================
+
+The three benches run on the extracted cells at tt with ``signoff sim signoff/vuvia.toml NAME --corner tt``. Adding ``--schematic`` runs them on the CDL instead, where the sleeping levels differ because the schematic carries no diffusion areas. The numbers below are from the extracted cells with headers of W 0.86.
+
+C1. Each sleeping driver feeds input A of an S0 cell whose B is high, with SLEEP high and gmin 1e-15. The receiver draws 0.116 pA with A at 0 V and 558 pA with A at 1.8 V.
+
+=======  =================  ===================  =================  ===================
+state    S1 driver's Y (V)  receiver behind S1   S2 driver's Y (V)  receiver behind S2
+=======  =================  ===================  =================  ===================
+A=0 B=0  0.859              12.8 uA              1.139              3.75 uA
+A=0 B=1  0.581              0.296 uA             0.616              0.618 uA
+A=1 B=0  0.576              0.262 uA             0.610              0.545 uA
+A=1 B=1  0.000              0.116 pA             0.000              0.116 pA
+=======  =================  ===================  =================  ===================
+
+The worst receiver draws 22,900 times its own leakage at a rail. Through the kit's sky130_fd_sc_hd__lpflow_inputiso0p_1, clamped by the same SLEEP, the receiver behind that S1 driver (state A=0 B=0) draws 0.116 pA again, and the isolation cell draws 3.8 pA from the always-on supply. So the case holds, and isolation removes the current.
+
+C2. The cells sleep in each input state with VPWR and VPB on separate sources. At gmin 1e-15 the mean over input states is 139.5 pA for S0 at VPWR. For S1 it is 2.4 fA at VPWR and 0.69 pA at VPWR and VPB together, so VPB carries over 99 % of a sleeping S1 cell's current. The ratio to S0 is 1.7e-5 at VPWR alone and 0.0049 for the sum (S2: 3.1e-5 and 0.0050). At ngspice's default gmin of 1e-12 the ratios of the sum are 0.023 (S1) and 0.024 (S2), so gmin still moves the sum about fivefold (R9). The case holds. The specification's rows (at most 1.0) pass under either count.
+
+C3. From VVDD and Y discharged, with A and B low and SLEEP falling over the middle slew, wake-up runs from SLEEP at 50 % to Y at 90 % of VDD.
+
+====  =======================  =======================  =====================
+cell  0.0005 pF                0.009128 pF (middle)     0.1666 pF (largest)
+====  =======================  =======================  =====================
+S1    0.181 ns                 0.406 ns                 4.51 ns
+S2    0.127 ns                 0.265 ns                 2.78 ns
+====  =======================  =======================  =====================
+
+At the largest load wake-up is 11.1 (S1) and 10.5 (S2) times as long as at the middle load, so the case holds. The plan's hand check, (C(VVDD) + C(Y) + C(load)) x 0.9 VDD / I_on, with I_on the one header's 115 uA, comes out 1.9 to 3.0 times below the simulation, outside the factor of 2 that R7 asks. The logic pull-ups in series with the header cut the current to 80 uA (S1), and the current falls further as Y rises. With the series stack's mean current over the swing of Y in place of I_on, the estimate lands within 1.01 to 1.32 of the simulation at all three loads for both cells. The wake-up bench of step 6 takes that form of the check.

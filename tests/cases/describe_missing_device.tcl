@@ -1,0 +1,17 @@
+cell pg_nand2_1 {
+    function {!(A&B)}
+    inputs   {A B}
+    twin     sky130_fd_sc_hd__nand2_1
+    pmos {
+        MP1 {d Y g A s VVDD w 1.0}
+        MP2 {d Y g B s VVDD w 1.0}
+    }
+    nmos {
+        MN1 {d Y  g A s n1   w 0.65}
+        MN2 {d n1 g B s VGND w 0.65}
+    }
+    rows {
+        pmos {VVDD B Y A VVDD}
+        nmos {VGND B n1}
+    }
+}

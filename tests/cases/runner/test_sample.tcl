@@ -1,0 +1,4 @@
+test passes {}
+test fails {error broken}
+test listed_fails {error broken}
+test listed_passes {}

@@ -1,0 +1,2 @@
+test passes {}
+test listed_fails {error broken}
