@@ -14,9 +14,10 @@ namespace eval build {
     variable stamp 1700000000
 }
 
-proc build::cell {root name configuration output} {
+proc build::cell {root name configuration} {
     lassign [describe::load [file join $root cells $name.tcl]] name body
     set full ${name}_[string tolower $configuration]
+    # Refuse an unknown configuration before drawing
     header::site $configuration B
     cellname rename (UNNAMED) $full
     load $full
@@ -51,20 +52,20 @@ proc build::finish {path name properties} {
 
 if {[catch {
     if {[tech name] ne "sky130A"} {
-        error "build: Magic loaded the technology [tech name]; the cells are drawn for sky130A"
+        error "Magic loaded the technology [tech name]; the cells are drawn for sky130A"
     }
     foreach variable {CELL CONFIGURATION OUTPUT} {
         if {![info exists env($variable)]} {
-            error "build: set $variable"
+            error "set $variable"
         }
     }
-    lassign [build::cell $root $env(CELL) [string toupper $env(CONFIGURATION)] $env(OUTPUT)] full properties
+    lassign [build::cell $root $env(CELL) [string toupper $env(CONFIGURATION)]] full properties
     file mkdir $env(OUTPUT)
     set path [file join $env(OUTPUT) $full.mag]
     save $path
     build::finish $path $env(CELL) $properties
 } message]} {
-    puts stderr "build: $message\n$::errorInfo"
+    puts stderr "build: $message"
     exit 1
 }
 quit -noprompt

@@ -2,7 +2,7 @@
 vuvia-header: design review table
 =====================================
 
-This table follows each finding of the plan's review ("vuvia-header: design review of the architecture") and of the review cases that came later, from the failing case to the test or run that covers it. Findings R1 to R12 are the plan review's. R13 to R18 came from sign-off runs of our first build and from reading its layout. C1 to C3 are the cases of the second review of the plan. A finding whose part is not built yet names the step of the plan ("vuvia-header: architecture", Order of work) that builds it, and stays in signoff/pending until its test exists.
+This table follows each finding of the plan's review ("Design review of the architecture") and of the review cases that came later, from the failing case to the test or run that covers it. Findings R1 to R12 are the plan review's. R13 to R18 came from sign-off runs of our first build and from reading its layout. C1 to C3 are the cases of the second review of the plan. A finding whose part is not built yet names the step of the plan ("vuvia-header: architecture", Order of work) that builds it, and stays in signoff/pending until its test exists.
 
 Unless a row says otherwise, "the sign-off run" is ``signoff run signoff/vuvia.toml`` on the three pg_nand2_1 cells, as ``make check`` runs it.
 

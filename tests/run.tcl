@@ -1,5 +1,3 @@
-# Runs the tests of every tests/test_*.tcl in order, one line a test:
-#   tclsh tests/run.tcl ?FOLDER?
 # A failing test listed in tests/misses (name, then reason) is a miss and
 # fails nothing; a listed test that passes is a failure. The runner's own
 # test gives it a FOLDER of cases in place of tests/.
