@@ -7,7 +7,6 @@ namespace eval frame {
     variable height 5.44
     variable rail 0.48
     variable li_rail 0.17
-    variable cut 0.17
     variable ndiff_bottom 0.255
     variable ndiff_top 0.905
     variable pdiff_bottom 1.52
@@ -31,9 +30,8 @@ namespace eval frame {
 # The vertical stack from the bottom edge to the nwell top.
 proc frame::stack {nmos_width pmos_width header_width} {
     variable edge_poly
-    variable cut
     variable contact_to_pdiff
-    set band [expr {[relaxed::value licon.14] + $cut + $contact_to_pdiff}]
+    set band [expr {[relaxed::value licon.14] + $fet::cut + $contact_to_pdiff}]
     set parts [list $edge_poly [relaxed::value poly.8] $nmos_width $band \
         $pmos_width [relaxed::value poly.8] [relaxed::value poly.2] \
         [relaxed::value poly.8] $header_width [relaxed::value difftap.8]]
@@ -84,7 +82,6 @@ proc frame::draw {width} {
     variable height
     variable rail
     variable li_rail
-    variable cut
     variable site
     variable nwell_bottom
     variable nwell_top
@@ -100,8 +97,9 @@ proc frame::draw {width} {
         shape::paint li 0 [expr {$y - $li_half}] $width [expr {$y + $li_half}]
         for {set index 0} {$index < [sites $width]} {incr index} {
             set x [expr {($index + 0.5) * $site}]
-            shape::paint mcon [expr {$x - $cut / 2}] [expr {$y - $cut / 2}] \
-                [expr {$x + $cut / 2}] [expr {$y + $cut / 2}]
+            set half_tile [expr {[via::kind mcon tile] / 2.0}]
+            shape::paint mcon [expr {$x - $half_tile}] [expr {$y - $half_tile}] \
+                [expr {$x + $half_tile}] [expr {$y + $half_tile}]
         }
     }
     shape::paint metal1 0 [expr {$middle - $half}] $width [expr {$middle + $half}]

@@ -2,10 +2,7 @@
 # band, VVDD up to the header drains, and each signal net from its pMOS
 # column through the band to its nMOS column.
 
-namespace eval wire {
-    # li1 past a licon on the two sides that carry the li.5 enclosure
-    variable li_around 0.08
-}
+namespace eval wire {}
 
 proc wire::band_cut_bottom {} {
     return [expr {$frame::ndiff_top + [relaxed::value licon.14]}]
@@ -36,7 +33,7 @@ proc wire::columns_of {row net} {
 # nMOS columns: li1 around the cuts on both sides, up to li.3 below the
 # gate contacts; VGND columns run down into the rail.
 proc wire::nmos_columns {placed} {
-    variable li_around
+    set li_around $fet::li_around
     set nmos [dict get $placed nmos]
     set lower [dict get $placed lower]
     set half [expr {$fet::cut / 2.0 + $li_around}]
@@ -60,7 +57,7 @@ proc wire::nmos_columns {placed} {
 
 # pMOS columns: li1 past the end cuts; VVDD columns rise to the header.
 proc wire::pmos_columns {placed header} {
-    variable li_around
+    set li_around $fet::li_around
     set pmos [dict get $placed pmos]
     set upper [dict get $placed upper]
     set half [expr {$fet::cut / 2.0}]
@@ -100,7 +97,7 @@ proc wire::cross {placed nmos_boxes} {
         set x [lindex [dict get $placed pmos columns] [lindex $from 0]]
         lassign [dict get $nmos_boxes [lindex $to 0]] x1 y1 x2 y2
         set bar_bottom [expr {$y2 - $fet::cut}]
-        set pmos_bottom [expr {[lindex [dict get $placed pmos cuts [lindex $from 0]] 0] - $wire::li_around}]
+        set pmos_bottom [expr {[lindex [dict get $placed pmos cuts [lindex $from 0]] 0] - $fet::li_around}]
         shape::paint li [expr {$x - $half}] $bar_bottom [expr {$x + $half}] $pmos_bottom
         shape::paint li [expr {min($x - $half, $x1)}] $bar_bottom [expr {max($x + $half, $x2)}] $y2
         set cut_bottom [band_cut_bottom]
@@ -112,15 +109,13 @@ proc wire::cross {placed nmos_boxes} {
 # Gate contacts in the band, one row of licons. An outer gate's pad goes
 # outward as far as the li1 of a net crossing the band next to it needs.
 proc wire::gates {name placed} {
-    variable li_around
+    set li_around $fet::li_around
     set upper [dict get $placed upper]
     set lower [dict get $placed lower]
     set gates [dict get $placed nmos gates]
     set columns [dict get $placed pmos columns]
     set crossing [crossings $upper $lower]
     set cut $fet::cut
-    set pad [relaxed::value licon.8]
-    set past [relaxed::value licon.8a]
     set bottom [band_cut_bottom]
     set last [expr {[llength $gates] - 1}]
     set width [dict get $placed width]
@@ -143,17 +138,11 @@ proc wire::gates {name placed} {
             set limit [expr {[dict get $neighbours left] + $cut / 2.0 + [relaxed::value li.3] + $li_around}]
             set left [expr {max($left, $limit)}]
         }
-        set left [shape::snap $left]
-        set right [expr {$left + $cut}]
-        set pad_left [expr {min($gate, $left - $past)}]
-        set pad_right [expr {max($gate + $fet::length, $right + $past)}]
+        lassign [fet::poly_contact [shape::snap $left] $bottom 1 $gate [expr {$gate + $fet::length}]] poly box
+        lassign $poly pad_left - pad_right
         if {$pad_left < $frame::edge_poly - 1e-6 || $pad_right > $width - $frame::edge_poly + 1e-6} {
             error "cell $name: the contact of gate $input needs poly beyond $frame::edge_poly um from the side edge"
         }
-        shape::paint poly $pad_left [expr {$bottom - $pad}] $pad_right [expr {$bottom + $cut + $pad}]
-        shape::paint polycont $left $bottom $right [expr {$bottom + $cut}]
-        set box [list [expr {$left - $li_around}] $bottom [expr {$right + $li_around}] [expr {$bottom + $cut}]]
-        shape::fill li $box
         dict set pins $input $box
     }
     return $pins

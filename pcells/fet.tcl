@@ -5,6 +5,8 @@
 namespace eval fet {
     variable cut 0.17
     variable length 0.15
+    # li1 past a licon on two opposite sides (li.5)
+    variable li_around 0.08
     variable devices {
         nfet_01v8     {generator sky130::sky130_fd_pr__nfet_01v8     diffusion ndiff contact ndc}
         pfet_01v8     {generator sky130::sky130_fd_pr__pfet_01v8     diffusion pdiff contact pdc}
@@ -116,4 +118,27 @@ proc fet::draw {device name x y width fingers contacted pitch} {
     set right [expr {[lindex $columns end] + $cut / 2.0 + $enclosure}]
     return [dict create columns $columns gates $gates \
         diffusion [list $x $y $right $top] cuts $cuts]
+}
+
+# A row of count poly licons from (x, y), their lower-left, at our spacing.
+# The poly pad runs licon.8a past the end cuts and licon.8 above and below,
+# and reaches over the gate lines from left to right; li1 runs li.5 past
+# the end cuts. Returns the poly pad and the li1 box as {x1 y1 x2 y2}.
+proc fet::poly_contact {x y count left right} {
+    variable cut
+    variable li_around
+    set step [expr {$cut + [relaxed::value licon.2]}]
+    set end [expr {$x + ($count - 1) * $step + $cut}]
+    set past [relaxed::value licon.8a]
+    set pad [relaxed::value licon.8]
+    set poly [list [expr {min($left, $x - $past)}] [expr {$y - $pad}] \
+        [expr {max($right, $end + $past)}] [expr {$y + $cut + $pad}]]
+    shape::fill poly $poly
+    for {set index 0} {$index < $count} {incr index} {
+        set start [expr {$x + $index * $step}]
+        shape::paint polycont $start $y [expr {$start + $cut}] [expr {$y + $cut}]
+    }
+    set li [list [expr {$x - $li_around}] $y [expr {$end + $li_around}] [expr {$y + $cut}]]
+    shape::fill li $li
+    return [list $poly $li]
 }

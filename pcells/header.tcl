@@ -49,14 +49,13 @@ proc header::draw {name configuration width pitch} {
     set offsets [fet::cut_offsets [expr {$frame::header_bottom + [relaxed::value licon.5a]}] \
         [expr {$top - [relaxed::value licon.5a]}]]
     set cut_top [expr {[lindex $offsets end] + $cut}]
-    set li_around 0.08
 
     # VPWR source column down to the widened rail
     set rail_bottom [expr {$frame::height / 2.0 - $frame::rail / 2.0}]
     set around [relaxed::value m1.4]
     set stack_bottom [expr {$rail_bottom + $around}]
     via::stack mcon [expr {$source - $cut / 2.0}] $stack_bottom 2 y
-    set source_top [expr {$cut_top + $li_around}]
+    set source_top [expr {$cut_top + $fet::li_around}]
     shape::paint li [expr {$source - $cut / 2.0}] $stack_bottom [expr {$source + $cut / 2.0}] $source_top
 
     # Site B: the widening is drawn in every configuration, the cuts only in S0
@@ -78,25 +77,11 @@ proc header::draw {name configuration width pitch} {
     set middle [expr {($drain1 + $drain2) / 2.0}]
     set sleep_bottom [expr {$bar_top + [relaxed::value li.3]}]
     set first [expr {$middle - $spacing / 2.0 - $cut}]
-    set tiles {}
-    foreach x [list $first [expr {$first + $cut + $spacing}]] {
-        lappend tiles [list $x $sleep_bottom [expr {$x + $cut}] [expr {$sleep_bottom + $cut}]]
-    }
-    set pad [relaxed::value licon.8]
-    set past [relaxed::value licon.8a]
-    set pad_left [expr {min($gate1, $first - $past)}]
-    set pad_right [expr {max($gate2 + $fet::length, $first + 2 * $cut + $spacing + $past)}]
-    shape::paint poly $pad_left [expr {$sleep_bottom - $pad}] $pad_right [expr {$sleep_bottom + $cut + $pad}]
     set poly_top [expr {$top + [relaxed::value poly.8]}]
     foreach gate [list $gate1 $gate2] {
         shape::paint poly $gate $poly_top [expr {$gate + $fet::length}] $sleep_bottom
     }
-    foreach tile $tiles {
-        shape::fill polycont $tile
-    }
-    set sleep [list [expr {$first - $li_around}] $sleep_bottom \
-        [expr {$first + 2 * $cut + $spacing + $li_around}] [expr {$sleep_bottom + $cut}]]
-    shape::fill li $sleep
+    lassign [fet::poly_contact $first $sleep_bottom 2 $gate1 [expr {$gate2 + $fet::length}]] - sleep
 
     return [dict create drains [list $drain1 $drain2] source $source \
         vvdd_top $bar_top sleep $sleep]
