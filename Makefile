@@ -9,16 +9,27 @@ MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
 LAYOUT_SOURCES := rules/relaxed.tcl $(wildcard pcells/*.tcl) assembly/build.tcl assembly/describe.tcl \
 	assembly/frame.tcl assembly/place.tcl assembly/wire.tcl assembly/label.tcl
+CORNERS := tt ss
+LIBRARY_tt := vuvia__tt_025C_1v80
+LIBRARY_ss := vuvia__ss_100C_1v60
+CHARACTERISATION_SOURCES := char/characterise.tcl char/deck.tcl char/parse.tcl char/results.tcl \
+	char/logic.tcl char/toml.tcl char/liberty_reader.tcl assembly/describe.tcl \
+	signoff/vuvia.toml signoff/vuvia.limits.toml
+TYPICAL_LIBERTY := build/lib/$(LIBRARY_tt).lib
+SYNTHESIS_LIBERTY := build/lib/synth/$(LIBRARY_tt)_virtual.lib
 
-.PHONY: all mag lef verilog gds views check test signoff kit clean
+.PHONY: all mag lef verilog gds extract lib synthlib views check test signoff kit bench-char clean
 .DELETE_ON_ERROR:
 
-all: mag lef verilog
+all: mag lef lib synthlib verilog
 
 mag: $(VARIANTS:%=build/mag/%.mag)
 lef: $(VARIANTS:%=build/lef/%.lef)
 verilog: $(VARIANTS:%=build/verilog/%.v)
 gds: $(VARIANTS:%=build/gds/%.gds)
+extract: $(VARIANTS:%=build/extracted/%.spice)
+lib: $(foreach corner,$(CORNERS),build/lib/$(LIBRARY_$(corner)).lib)
+synthlib: $(SYNTHESIS_LIBERTY)
 
 kit:
 	@test -n "$(PDK_ROOT)" || { echo "make: PDK_ROOT is not set"; exit 1; }
@@ -46,17 +57,51 @@ build/gds/%.gds: build/mag/%.mag assembly/gds.tcl | kit
 	$(call magic_run,gds/$*,CELL=$* INPUT=$(ROOT)/build/mag OUTPUT=$(ROOT)/build/gds,assembly/gds.tcl)
 	@test -f $@ || { echo "make: Magic wrote no $@; see build/run/gds/$*/magic.log"; exit 1; }
 
+# The netlists that signoff simulates, which the characterisation uses too
+$(VARIANTS:%=build/extracted/%.spice) &: $(VARIANTS:%=build/mag/%.mag) $(VARIANTS:%=cdl/%.cdl) signoff/vuvia.toml
+	signoff extract signoff/vuvia.toml $(VARIANTS) >/dev/null
+
+# One ngspice deck a cell and corner, each in its own run folder
+function_of = $(patsubst %_s0,%,$(patsubst %_s1,%,$(patsubst %_s2,%,$(1))))
+define characterisation
+build/char/$(2)/$(1).tcl: build/extracted/$(1).spice cells/$(call function_of,$(1)).tcl $(CHARACTERISATION_SOURCES) | kit
+	@mkdir -p build/char/$(2)
+	tclsh char/characterise.tcl $(1) $(2) $$@
+endef
+$(foreach corner,$(CORNERS),$(foreach variant,$(VARIANTS),$(eval $(call characterisation,$(variant),$(corner)))))
+
+define liberty
+build/lib/$(LIBRARY_$(1)).lib: $(VARIANTS:%=build/char/$(1)/%.tcl) $(VARIANTS:%=build/lef/%.lef) char/liberty.tcl
+	tclsh char/liberty.tcl $$@ $(VARIANTS:%=build/char/$(1)/%.tcl)
+endef
+$(foreach corner,$(CORNERS),$(eval $(call liberty,$(corner))))
+
+$(SYNTHESIS_LIBERTY): $(TYPICAL_LIBERTY) char/virtual.tcl char/liberty_reader.tcl
+	tclsh char/virtual.tcl $(TYPICAL_LIBERTY) $@
+
 define model
-$(foreach configuration,$(CONFIGURATIONS),build/verilog/$(1)_$(configuration).v) &: cells/$(1).tcl assembly/verilog.tcl assembly/describe.tcl pcells/header.tcl
-	tclsh assembly/verilog.tcl cells/$(1).tcl build/verilog
+$(foreach configuration,$(CONFIGURATIONS),build/verilog/$(1)_$(configuration).v) &: cells/$(1).tcl assembly/verilog.tcl assembly/describe.tcl pcells/header.tcl char/liberty_reader.tcl $(TYPICAL_LIBERTY)
+	tclsh assembly/verilog.tcl cells/$(1).tcl $(TYPICAL_LIBERTY) build/verilog
 endef
 $(foreach cell,$(CELLS),$(eval $(call model,$(cell))))
 
+# The characterisation of pg_nand2_1 at tt, one deck after another on one core
+bench-char: $(foreach configuration,$(CONFIGURATIONS),build/extracted/pg_nand2_1_$(configuration).spice) | kit
+	@test -x /usr/bin/time || { echo "make: bench-char needs GNU time at /usr/bin/time"; exit 1; }
+	@for configuration in $(CONFIGURATIONS); do \
+		taskset -c 0 /usr/bin/time -f "bench-char: pg_nand2_1_$$configuration at tt: %e s, peak %M kB" \
+			tclsh char/characterise.tcl pg_nand2_1_$$configuration tt build/bench-char/pg_nand2_1_$$configuration.tcl \
+			|| exit 1; \
+	done
+
 # Copy the built views over the committed ones
-views: mag lef verilog
+views: mag lef verilog lib synthlib
 	cp $(VARIANTS:%=build/mag/%.mag) mag/
 	cp $(VARIANTS:%=build/lef/%.lef) lef/
 	cp $(VARIANTS:%=build/verilog/%.v) verilog/
+	mkdir -p lib/synth
+	cp $(foreach corner,$(CORNERS),build/lib/$(LIBRARY_$(corner)).lib) lib/
+	cp $(SYNTHESIS_LIBERTY) lib/synth/
 
 test: all
 	tclsh tests/run.tcl

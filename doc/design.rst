@@ -86,6 +86,175 @@ Sleep
 
 While SLEEP is high, VVDD decays and Y holds no logic value, so the Verilog model gives Y as x in every configuration. A cell that stays powered during sleep and reads Y needs an isolation cell between them, such as the kit's lpflow_inputiso cells. This holds for an S0 cell on the same SLEEP net too, since S0 is never switched off.
 
-We count a cell's leakage as the current it draws from VPWR and VPB together. In a block the tap cells tie VPB to VPWR, and a sleeping S1 or S2 cell draws almost all of its current through the n-well (C2 in doc/design_review.rst). The leakage bench of the specification's rows, the Liberty files and the datasheets take that sum. The specification describes its rows' figure as VPWR leakage, and the sum meets their bound with room to spare, so the bench will print the sum under the rows' names and say so.
+We count a cell's leakage as the current it draws from VPWR and VPB together. In a block the tap cells tie VPB to VPWR, and a sleeping S1 or S2 cell draws almost all of its current through the n-well (C2 in doc/design_review.rst). The leakage bench of the specification's rows and the Liberty files take that sum, as the specification's rows describe it.
 
-Waking takes time that the views must show. After SLEEP falls, the header charges VVDD and Y, which at the largest load of the grid takes about ten times as long as at the middle load (C3). The Liberty files will carry an arc from SLEEP to Y over the slew and load grid, the Verilog models a path delay from SLEEP, and the datasheets the wake-up at the largest load.
+Waking takes time that the views show. After SLEEP falls, the header charges VVDD and Y, which at the largest load of the grid takes about ten times as long as at the middle load (C3). The Liberty files carry an arc from SLEEP to Y over the slew and load grid, and the Verilog models a path delay from SLEEP. The datasheets of step 6 will give the wake-up at the largest load.
+
+Characterisation
+================
+
+The harness in char/ writes one ngspice deck for each cell and corner, around the netlist that ``signoff extract`` writes, runs it on one thread in its own folder under build/char, and turns its records into Liberty. ``make -j lib`` runs the six decks of pg_nand2_1 side by side.
+
+Each deck sweeps the grid of the cell's hd twin inside one ``.control`` section: hd's seven slews and the twin's seven loads at that corner, which for sky130_fd_sc_hd__nand2_1 are 0.01 to 1.5 ns and 0.0005 to 0.1666 pF at tt, and 0.01 to 5 ns and 0.0005 to 0.3197 pF at ss. Inputs are straight ramps whose 20 to 80 % time is the slew. Delays are taken at 50 %, slews from 20 to 80 %, as in hd. One transient gives both edges of a point: the input rises, the output settles, the input falls. For each input we take the side states in which the output follows it, simulate each at the middle point, and sweep the grid for the slowest one. NAND2 has one such state per input. The wake-up arc is swept the same way over the input states that make Y rise.
+
+The largest time step is 1 % of the input ramp plus 20 kOhm times the load. Halving it moved the middle delays of pg_nand2_1_s1 by less than 0.5 ps (test char_step_halved), and against a step four times finer the largest change over the whole A to Y grid was 1.3 ps, at the slowest slew. Each edge gets 0.3 ns, two ramps and 150 kOhm times the load to settle, and the harness refuses a point whose output is then more than 2 % of VDD from its rail.
+
+The figures come from the same transients and from operating points.
+
+=====================  ==========================================================================
+figure                 measurement
+=====================  ==========================================================================
+delay, slew            50 % to 50 %, and 20 to 80 % of the output
+pin capacitance        charge delivered by the input's source over each edge, over VDD, at the middle point
+output energy          charge from VPWR and VPB over the edge times VDD, less the leakage of the states before and after it, less C x VDD^2 of the load where the output rises
+input pin energy       the same, for an input that toggles in a state where the output stays
+SLEEP pin energy       the same, for SLEEP rising and falling 2 ns later with the cell awake before it and all inputs low
+leakage                VPWR plus VPB from an operating point, for every input state with SLEEP low and high
+wake-up                SLEEP falling from VVDD and Y at 0 V (an ``.ic`` in a circuit of its own, loaded last in the same deck), SLEEP at 50 % to Y at 50 %
+=====================  ==========================================================================
+
+The leakage subtracted from an energy comes from the operating points, because a transient's current at a single time point rings under the trapezoidal rule. A failed measure, an "out of interval", a warning, a number that is not one, or a deck that stops early ends the run with the cell, corner and point named, and no table entry is ever filled in by default.
+
+Simulator options are set once, in the ``[spice]`` options of signoff/vuvia.toml, which the harness, the benches and signoff all read. gmin comes first and is 1e-18. The plan had 1e-15, where the sleep leakage of pg_nand2_1_s1 with A and B low still moved by 18 % when gmin dropped to 1e-18. At 1e-18 no sleeping state of S1 or S2 moves by more than 1.2 % when gmin drops a thousandfold (test char_gmin).
+
+Loading the kit's combined library took 8 to 11 s a deck, almost all of it in the 2 MB of FET models. The harness therefore writes the library's section for the corner with only the three FET subcircuits our netlists use (pfet_01v8, pfet_01v8_hvt, nfet_01v8), each as the kit has it, and refuses a netlist that holds any other element than these and capacitors. Test point_pg_nand2_1_s1_reduced_models runs two decks with the kit's full library and with the reduced file and gets every printed digit of the 25 measures the same. A deck now takes the time of its transients.
+
+The Liberty files
+=================
+
+lib/vuvia__tt_025C_1v80.lib and lib/vuvia__ss_100C_1v60.lib hold each cell with ``switch_cell_type : fine_grain``, the pg_pins VPWR, VGND, VPB, VNB and the internal VVDD (``switch_function : "SLEEP"``, ``pg_function : "VPWR"``), ``switch_pin : true`` on SLEEP and ``power_down_function : "!VPWR + VGND + SLEEP"`` on Y. Every arc from A and B carries ``when : "!SLEEP"``. S1 and S2 have an arc from SLEEP to Y with cell_rise and rise_transition, and its wake-up energy as the rise_power of Y related to SLEEP. S0 carries the same pg attributes so that a tool may swap configurations, but no SLEEP arc, because its Y does not depend on SLEEP. Leakage is given for all eight states, and cell_leakage_power is the mean of the four awake ones.
+
+The cells carry ``legal = "!SLEEP"`` in signoff/vuvia.toml, because Y holds no logic value while SLEEP is high (R8). signoff's logic and arcs checks then keep SLEEP low, so they do not simulate SLEEP's capacitance and energy, the wake-up arc or the sleeping leakage states. Our own tests compare each of these once with a second simulation or a hand calculation.
+
+===================================  =========================================================
+figure                               check
+===================================  =========================================================
+A and B delays, slews, energy        signoff arcs, at one grid point a corner
+A and B capacitance, awake leakage   signoff arcs, within a factor of 1.35
+d at the middle point                test point_pg_nand2_1_s1 (a deck written directly)
+wake-up delay and slew               test point_pg_nand2_1_s1
+SLEEP capacitance and energy         test point_pg_nand2_1_s1
+wake-up energy                       tests in tests/test_energy.tcl
+sleeping leakage                     tests leakage_sleep_by_hand_with_gidl_* (R19)
+virtual area                         tests in tests/test_virtual.tcl
+load and slew axes                   test char_load_axis_is_twins (R10)
+===================================  =========================================================
+
+The table gives pg_nand2_1 beside sky130_fd_sc_hd__nand2_1 at the middle point of the twin's grid at each corner (tt: 0.1225 ns and 9.13 fF, ss: 0.2236 ns and 12.6 fF). d is the mean of rise and fall over both inputs, rise and fall are each the mean over both inputs, and leakage is the mean over the input states. It was printed by ``tclsh doc/figures.tcl pg_nand2_1`` from the Liberty files that ``make lib`` wrote and from the kit's Liberty of each corner.
+
+.. list-table:: pg_nand2_1 at tt_025C_1v80, middle slew and load of the twin's grid
+   :header-rows: 1
+
+   * - cell
+     - area (um2)
+     - d (ps)
+     - rise (ps)
+     - fall (ps)
+     - A / B (fF)
+     - SLEEP (fF)
+     - leakage awake (pW)
+     - asleep (pW)
+   * - pg_nand2_1_s0
+     - 10.010
+     - 111.8
+     - 116.8
+     - 106.9
+     - 2.56 / 2.47
+     - 2.12
+     - 252
+     - 252
+   * - pg_nand2_1_s1
+     - 10.010
+     - 156.4
+     - 204.6
+     - 108.3
+     - 2.56 / 2.47
+     - 2.13
+     - 252
+     - 1.24
+   * - pg_nand2_1_s2
+     - 10.010
+     - 133.1
+     - 158.5
+     - 107.7
+     - 2.56 / 2.47
+     - 2.14
+     - 252
+     - 1.24
+   * - sky130_fd_sc_hd__nand2_1
+     - 3.754
+     - 118.0
+     - 131.7
+     - 104.3
+     - 2.31 / 2.32
+     -
+     - 2.12
+     -
+
+.. list-table:: pg_nand2_1 at ss_100C_1v60, middle slew and load of the twin's grid
+   :header-rows: 1
+
+   * - cell
+     - area (um2)
+     - d (ps)
+     - rise (ps)
+     - fall (ps)
+     - A / B (fF)
+     - SLEEP (fF)
+     - leakage awake (pW)
+     - asleep (pW)
+   * - pg_nand2_1_s0
+     - 10.010
+     - 215.3
+     - 205.8
+     - 224.8
+     - 2.52 / 2.43
+     - 2.09
+     - 1415
+     - 1415
+   * - pg_nand2_1_s1
+     - 10.010
+     - 297.5
+     - 367.7
+     - 227.2
+     - 2.52 / 2.43
+     - 2.10
+     - 1414
+     - 6.77
+   * - pg_nand2_1_s2
+     - 10.010
+     - 254.5
+     - 282.8
+     - 226.2
+     - 2.52 / 2.43
+     - 2.11
+     - 1414
+     - 7.50
+   * - sky130_fd_sc_hd__nand2_1
+     - 3.754
+     - 272.6
+     - 265.9
+     - 279.3
+     - 2.32 / 2.33
+     -
+     - 2268
+     -
+
+At tt, S1 adds 40 % to d and S2 19 %, almost all of it on the rising edge, which goes through the header. The falling edges of the three configurations lie within 2 ps of each other. S0 is 5 % faster than hd's nand2_1, because its pull-ups are SVT. The same SVT pull-ups make S0 leak 119 times as much as hd's nand2_1 at tt, where hd's hvt pull-ups leak almost nothing. Asleep, S1 and S2 draw 1.24 pW, 0.49 % of S0's, and nearly all of that is the gate-induced drain leakage of the pull-ups with A and B high, which the headers do not cut (R19 in doc/design_review.rst). At ss, at 100 C, S0 leaks less than hd's nand2_1.
+
+The specification's rows bind the sleep leakage of S1 and S2 over that of S0, each the mean over input states with SLEEP high. ``signoff sim signoff/vuvia.toml leakage --corner tt`` gives 0.00492 for S1 and 0.00493 for S2, against a bound of 1.0.
+
+The synthesis Liberty
+=====================
+
+lib/synth/vuvia__tt_025C_1v80_virtual.lib is the tt file with each cell's area replaced by its virtual area A x d0 / dn, after "A power-gated via-configurable logic block for structured ASICs" (Section IV, equation 1), so that a synthesis tool that minimises area under timing puts the slower configurations off the critical path. It is written by char/virtual.tcl and never given to signoff.
+
+=============  =========  ==========  ===================
+cell           A (um2)    d (ns)      virtual area (um2)
+=============  =========  ==========  ===================
+pg_nand2_1_s0  10.0096    0.111839    10.0096
+pg_nand2_1_s1  10.0096    0.156438    7.15597
+pg_nand2_1_s2  10.0096    0.133114    8.40983
+=============  =========  ==========  ===================
+
+The same function applied to the paper's NAND2X1 (Table I: 13.317 um2, delays 0.137, 0.200 and 0.167 ns) gives 13.317, 9.122 and 10.925 um2, against the printed 13.317, 9.167 and 10.968. The differences, 0.045 and 0.043 um2, come from the rounding of the printed delays, so test virtual_paper_table_one asserts our arithmetic and prints them.

@@ -2,7 +2,7 @@
 vuvia-header: design review table
 =====================================
 
-This table follows each finding of the plan's review ("Design review of the architecture") and of the review cases that came later, from the failing case to the test or run that covers it. Findings R1 to R12 are the plan review's. R13 to R18 came from sign-off runs of our first build and from reading its layout. C1 to C3 are the cases of the second review of the plan. A finding whose part is not built yet names the step of the plan ("vuvia-header: architecture", Order of work) that builds it, and stays in signoff/pending until its test exists.
+This table follows each finding of the plan's review ("Design review of the architecture") and of the review cases that came later, from the failing case to the test or run that covers it. Findings R1 to R12 are the plan review's. R13 to R18 came from sign-off runs of our first build and from reading its layout, R19 and R20 from the tests of the characterisation. C1 to C3 are the cases of the second review of the plan. A finding whose part is not built yet names the step of the plan ("vuvia-header: architecture", Order of work) that builds it, and stays in signoff/pending until its test exists.
 
 Unless a row says otherwise, "the sign-off run" is ``signoff run signoff/vuvia.toml`` on the three pg_nand2_1 cells, as ``make check`` runs it.
 
@@ -56,18 +56,18 @@ Findings
    * - R8
      - signoff's logic check fails S1 and S2 in sleep
      - major
-     - the Verilog model gives Y as x while SLEEP is high, and Liberty will carry legal = "!SLEEP"
-     - the sign-off run's logic check passes all three cells at tt and ss, not comparing the steps that Verilog gives as x. The Liberty part comes in step 2.
+     - the Verilog model gives Y as x while SLEEP is high, and signoff/vuvia.toml gives the cells legal = "!SLEEP"
+     - the sign-off run's logic check passes all three cells at tt and ss with SLEEP held low, and its liberty and arcs checks pass. The sleep bench that judges the cells asleep comes in step 6.
    * - R9
      - gmin sets sleep leakage and the sleeping VVDD
      - minor
-     - one set of simulator options in the configuration's [spice]
-     - step 2, the gmin test; see the probe under C2
+     - one set of simulator options in the configuration's [spice], read by the harness, the benches and signoff, with gmin 1e-18 because at 1e-15 the sleep leakage of S1 with A and B low still moved by 18 % at 1e-18
+     - test char_gmin: no sleeping state of S1 or S2 at tt moves by more than 1.2 % when gmin drops from 1e-18 to 1e-21
    * - R10
      - hd load grids differ by function
      - minor
-     - each cell takes its twin's load axis
-     - step 2, the load-axis test
+     - each cell takes its twin's slew and load axes at each corner
+     - test char_load_axis_is_twins, on every table of lib/ at tt and ss
    * - R11
      - CI time on 2 cores far past 60 minutes
      - major
@@ -108,6 +108,16 @@ Findings
      - major
      - not built yet; the nMOS columns of such rows need another li1 shape or a wider pitch
      - step 4, with pg_nor2_1
+   * - R19
+     - the plan's hand check of sleep leakage, the header's off current at the solved VVDD plus the junction current of the VVDD and Y diffusions, comes out 2.1 times below the simulated current of pg_nand2_1_s1 at tt with one input high and 807 times below with both high
+     - minor
+     - the gate-induced drain leakage of the logic pull-ups whose gate is at VDD, which no header cuts, joins the hand sum. With A and B high it is about 98 % of the sleeping cell's current, so S1 and S2 leak alike at tt.
+     - test leakage_sleep_by_hand_A0B0 passes; leakage_sleep_by_hand_A0B1, _A1B0 and _A1B1 of the plan's form stay in tests/misses; tests leakage_sleep_by_hand_with_gidl_* add the term and pass in all four states, within 2.1 %
+   * - R20
+     - 2.4 ns after SLEEP rises, VVDD and Y of pg_nand2_1_s1 at tt sit above VPWR, at 1.84 V with A and B low and VVDD at 1.94 V with both high, because the SLEEP edge couples into the floating VVDD
+     - minor
+     - none yet; the sleep bench of step 6 judges Y between the rails asleep and must allow for or bound this overshoot
+     - probes of the second simulation in test point_pg_nand2_1_s1; the sleep bench comes in step 6
    * - C1
      - an S0 gate read by a sleeping S1 or S2 gate draws microamps through its whole sleep
      - major
@@ -117,12 +127,12 @@ Findings
      - sleep leakage counted at VPWR alone misses the n-well current through VPB
      - major
      - the leakage bench of the specification's rows, Liberty and the datasheets count VPWR and VPB together
-     - bench sleep_well_current, below; the leakage bench comes in step 2
+     - bench sleep_well_current, below; the bench leakage prints the specification's rows as that sum, and the Liberty files give it for every state. The datasheets come in step 6.
    * - C3
      - wake-up has no Liberty arc and no Verilog path, and the datasheet's figure at the middle load hides a wake-up about 11 times longer at the largest load
      - major
      - wake-up from SLEEP falling to Y as a Liberty arc over the slew and load grid and a Verilog path delay, and the largest load's figure on the datasheet
-     - bench wake_load, below; the arcs come in step 2 and the datasheet in step 6
+     - bench wake_load, below; the Liberty arc of S1 and S2 at tt and ss, compared at the middle point with a deck written directly in test point_pg_nand2_1_s1; the Verilog path in test verilog_delays_are_liberty_middle_entries. The datasheet comes in step 6.
 
 The planted fault
 =================

@@ -1,0 +1,5 @@
+* pg_nand2_1_s1 with a logic pFET whose length is missing
+.subckt pg_nand2_1_s1 A B SLEEP VGND VNB VPB VPWR Y
+X0 VPWR SLEEP vvdd VPB sky130_fd_pr__pfet_01v8_hvt ad=0.1333 pd=1.17 as=0.258 ps=2.32 w=0.86 l=0.15
+X1 vvdd A Y VPB sky130_fd_pr__pfet_01v8 ad=0.3 pd=2.6 as=0.155 ps=1.31 w=1 l=
+.ends pg_nand2_1_s1

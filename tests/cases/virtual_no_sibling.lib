@@ -1,0 +1,35 @@
+/* Case: f_s1 without f_s0 */
+library ("virtual_case") {
+    delay_model : "table_lookup";
+    time_unit : "1ns";
+    capacitive_load_unit (1, "pf");
+    cell ("f_s1") {
+        area : 10;
+        pin ("A") {
+            direction : input;
+            capacitance : 0.002;
+        }
+        pin ("Y") {
+            direction : output;
+            function : "!A";
+            timing () {
+                related_pin : "A";
+                timing_sense : negative_unate;
+                cell_rise ("delay") {
+                    index_1 ("0.1, 0.2, 0.4");
+                    index_2 ("0.001, 0.002, 0.004, 0.008, 0.016");
+                    values ("1, 1.01, 1.02, 1.03, 1.04", \
+                        "1.1, 1.11, 0.16, 1.13, 1.14", \
+                        "1.2, 1.21, 1.22, 1.23, 1.24");
+                }
+                cell_fall ("delay") {
+                    index_1 ("0.1, 0.2, 0.4");
+                    index_2 ("0.001, 0.002, 0.004, 0.008, 0.016");
+                    values ("2, 2.01, 2.02, 2.03, 2.04", \
+                        "2.1, 2.11, 0.09, 2.13, 2.14", \
+                        "2.2, 2.21, 2.22, 2.23, 2.24");
+                }
+            }
+        }
+    }
+}

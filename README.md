@@ -13,11 +13,23 @@ The cells sit on their own site, pgdbl (0.46 by 5.44 um), whose rows lie over tw
 ## Setting up a fresh machine
 
 ```sh
-make          # builds every view: .mag, LEF and Verilog under build/
+make          # builds every view: .mag, LEF, Liberty and Verilog under build/
 make check    # runs the tests and sign-off, then prints signoff/pending
 ```
 
-`make views` copies the built views over the committed ones in mag/, lef/ and verilog/. The sign-off compares the two, so commit the copies together with the change that made them.
+`make views` copies the built views over the committed ones in mag/, lef/, lib/ and verilog/. The sign-off compares the two, so commit the copies together with the change that made them.
+
+## Views
+
+| folder | holds |
+| --- | --- |
+| mag/ | the layouts, written by Magic from our Tcl PCells |
+| lef/ | the LEF abstracts and the site pgdbl |
+| lib/ | Liberty at tt (vuvia__tt_025C_1v80.lib) and ss (vuvia__ss_100C_1v60.lib), from our ngspice runs |
+| lib/synth/ | the synthesis Liberty, whose areas are virtual; for synthesis only, never for timing sign-off |
+| verilog/ | one model per cell, with the Liberty's middle delays in its specify block |
+
+`make lib` characterises each cell at each corner with one ngspice deck (char/), and `make -j` runs the decks side by side. `make bench-char` runs the three decks of pg_nand2_1 at tt one after another on one core and prints the time and peak memory of each; it needs GNU time at /usr/bin/time.
 
 ## Tools
 
@@ -29,7 +41,7 @@ The other tools are used where they lie, with the kit under `$PDK_ROOT` (the kit
 | --- | --- | --- |
 | Magic | layout, GDS and LEF | `magic -dnull -noconsole --version` |
 | netgen | LVS, through signoff | `netgen -batch quit` |
-| ngspice | simulation, through signoff and the benches | `ngspice --version` |
+| ngspice | characterisation, and simulation through signoff and the benches | `ngspice --version` |
 | KLayout | DRC through signoff, and the GDS tests | `klayout -v` |
 | Tcl | the build and the tests | `echo 'puts [info patchlevel]' \| tclsh` |
 
