@@ -237,7 +237,7 @@ proc char::tasks {function inputs switched middle points slews} {
     foreach pin $inputs {
         dict set zero $pin 0
     }
-    dict set tasks sleep [dict create kind sleep state $zero \
+    dict set tasks sleep [dict create kind sleep state $zero probe $middle \
         points [lmap slew $slews {list $slew [lindex $middle 1]}]]
     set states {}
     foreach asleep {0 1} {

@@ -2,10 +2,11 @@
 # the grid runs inside one .control section, so the models load once.
 #
 # Each measured analysis prints one record line,
-#   record KIND PIN STATE key=value ...
-# and the harness refuses a record with a missing or unreadable value.
-# "begin KIND PIN STATE ..." comes before each analysis so that an error
-# printed by ngspice can be traced to its point.
+#   record KIND PIN STATE SLEW LOAD key=value ...
+# with STATE the index of its side state and SLEW and LOAD the grid indices,
+# and the harness refuses a record with a missing or unreadable value. The
+# same words follow "begin" before each analysis, so that an error printed
+# by ngspice can be traced to its point.
 
 namespace eval deck {
     # Largest step: this share of the input ramp plus 20 kOhm times the load.

@@ -188,7 +188,7 @@ proc results::sleep {tables task records where vdd} {
             [energy $vdd $charge_1 $awake $asleep 0 [expr {$t0 + $ramp / 2}] $t2 0]}]
         dict set tables pins SLEEP fall_power [lindex $point 0] [expr {1e12 * \
             [energy $vdd $charge_2 $asleep $awake $t2 [expr {$t2 + $ramp / 2}] $tend 0]}]
-        if {[lindex $point 0] == 3} {
+        if {$point eq [dict get $task probe]} {
             dict set tables pins SLEEP rise_capacitance [expr {$input_1 / $vdd * 1e12}]
             dict set tables pins SLEEP fall_capacitance [expr {-$input_2 / $vdd * 1e12}]
         }

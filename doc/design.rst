@@ -97,7 +97,7 @@ The harness in char/ writes one ngspice deck for each cell and corner, around th
 
 Each deck sweeps the grid of the cell's hd twin inside one ``.control`` section: hd's seven slews and the twin's seven loads at that corner, which for sky130_fd_sc_hd__nand2_1 are 0.01 to 1.5 ns and 0.0005 to 0.1666 pF at tt, and 0.01 to 5 ns and 0.0005 to 0.3197 pF at ss. Inputs are straight ramps whose 20 to 80 % time is the slew. Delays are taken at 50 %, slews from 20 to 80 %, as in hd. One transient gives both edges of a point: the input rises, the output settles, the input falls. For each input we take the side states in which the output follows it, simulate each at the middle point, and sweep the grid for the slowest one. NAND2 has one such state per input. The wake-up arc is swept the same way over the input states that make Y rise.
 
-The largest time step is 1 % of the input ramp plus 20 kOhm times the load. Halving it moved the middle delays of pg_nand2_1_s1 by less than 0.5 ps (test char_step_halved), and against a step four times finer the largest change over the whole A to Y grid was 1.3 ps, at the slowest slew. Each edge gets 0.3 ns, two ramps and 150 kOhm times the load to settle, and the harness refuses a point whose output is then more than 2 % of VDD from its rail.
+The largest time step is 1 % of the input ramp plus 20 kOhm times the load. Halving it moves the middle delays of pg_nand2_1_s1 by less than 0.5 ps (test char_step_halved). Each edge gets 0.3 ns, two ramps and 150 kOhm times the load to settle, and the harness refuses a point whose output is then more than 2 % of VDD from its rail.
 
 The figures come from the same transients and from operating points.
 
@@ -115,9 +115,9 @@ wake-up                SLEEP falling from VVDD and Y at 0 V (an ``.ic`` in a cir
 
 The leakage subtracted from an energy comes from the operating points, because a transient's current at a single time point rings under the trapezoidal rule. A failed measure, an "out of interval", a warning, a number that is not one, or a deck that stops early ends the run with the cell, corner and point named, and no table entry is ever filled in by default.
 
-Simulator options are set once, in the ``[spice]`` options of signoff/vuvia.toml, which the harness, the benches and signoff all read. gmin comes first and is 1e-18. The plan had 1e-15, where the sleep leakage of pg_nand2_1_s1 with A and B low still moved by 18 % when gmin dropped to 1e-18. At 1e-18 no sleeping state of S1 or S2 moves by more than 1.2 % when gmin drops a thousandfold (test char_gmin).
+Simulator options are set once, in the ``[spice]`` options of signoff/vuvia.toml, which the harness, the benches and signoff all read. gmin comes first and is 1e-18. The plan had 1e-15. With A and B low, a sleeping pg_nand2_1_s1 draws 16.9 fW at 1e-15 and 14.4 fW at 1e-18, 18 % apart, with VVDD at 0.86 and 0.64 V. These come from ``tclsh char/characterise.tcl pg_nand2_1_s1 tt RESULT -tasks leakage``, once with signoff/vuvia.toml and once with a copy of it at gmin 1e-15. At 1e-18 no sleeping state of S1 or S2 moves by more than 1.2 % when gmin drops a thousandfold (test char_gmin).
 
-Loading the kit's combined library took 8 to 11 s a deck, almost all of it in the 2 MB of FET models. The harness therefore writes the library's section for the corner with only the three FET subcircuits our netlists use (pfet_01v8, pfet_01v8_hvt, nfet_01v8), each as the kit has it, and refuses a netlist that holds any other element than these and capacitors. Test point_pg_nand2_1_s1_reduced_models runs two decks with the kit's full library and with the reduced file and gets every printed digit of the 25 measures the same. A deck now takes the time of its transients.
+Loading the kit's combined library took 8 to 11 s in a deck of one operating point on this machine, almost all of it in the 2 MB of FET models. The harness therefore writes the library's section for the corner with only the three FET subcircuits our netlists use (pfet_01v8, pfet_01v8_hvt, nfet_01v8), each as the kit has it, and refuses a netlist that holds any other element than these and capacitors. Test point_pg_nand2_1_s1_reduced_models runs two decks with the kit's full library and with the reduced file and gets every printed digit of the 25 measures the same. A deck now takes the time of its transients. ``make bench-char``, which runs the tt decks of pg_nand2_1 one after another on one core, took 10.3 s for S0, 15.1 s for S1 and 13.8 s for S2, each with a peak of 43 MB. The same harness command at ss under ``taskset -c 1 /usr/bin/time`` took 9.7, 14.3 and 16.1 s. S1 and S2 take longer because of their wake-up sweep.
 
 The Liberty files
 =================
@@ -131,10 +131,10 @@ figure                               check
 ===================================  =========================================================
 A and B delays, slews, energy        signoff arcs, at one grid point a corner
 A and B capacitance, awake leakage   signoff arcs, within a factor of 1.35
-d at the middle point                test point_pg_nand2_1_s1 (a deck written directly)
-wake-up delay and slew               test point_pg_nand2_1_s1
-SLEEP capacitance and energy         test point_pg_nand2_1_s1
-wake-up energy                       tests in tests/test_energy.tcl
+d at the middle point                test point_pg_nand2_1_s1_delays (a deck written directly)
+wake-up delay and slew               test point_pg_nand2_1_s1_wake
+SLEEP capacitance and energy         tests point_pg_nand2_1_s1_sleep_pin and energy_sleep_pin_second_simulation
+wake-up energy                       tests energy_wake_by_hand and energy_wake_second_simulation
 sleeping leakage                     tests leakage_sleep_by_hand_with_gidl_* (R19)
 virtual area                         tests in tests/test_virtual.tcl
 load and slew axes                   test char_load_axis_is_twins (R10)

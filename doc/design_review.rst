@@ -61,7 +61,7 @@ Findings
    * - R9
      - gmin sets sleep leakage and the sleeping VVDD
      - minor
-     - one set of simulator options in the configuration's [spice], read by the harness, the benches and signoff, with gmin 1e-18 because at 1e-15 the sleep leakage of S1 with A and B low still moved by 18 % at 1e-18
+     - one set of simulator options in the configuration's [spice], read by the harness, the benches and signoff, with gmin 1e-18, because at 1e-15 the sleep leakage of S1 with A and B low is still 18 % above its value at 1e-18 (doc/design.rst, Characterisation)
      - test char_gmin: no sleeping state of S1 or S2 at tt moves by more than 1.2 % when gmin drops from 1e-18 to 1e-21
    * - R10
      - hd load grids differ by function
@@ -114,10 +114,10 @@ Findings
      - the gate-induced drain leakage of the logic pull-ups whose gate is at VDD, which no header cuts, joins the hand sum. With A and B high it is about 98 % of the sleeping cell's current, so S1 and S2 leak alike at tt.
      - test leakage_sleep_by_hand_A0B0 passes; leakage_sleep_by_hand_A0B1, _A1B0 and _A1B1 of the plan's form stay in tests/misses; tests leakage_sleep_by_hand_with_gidl_* add the term and pass in all four states, within 2.1 %
    * - R20
-     - 2.4 ns after SLEEP rises, VVDD and Y of pg_nand2_1_s1 at tt sit above VPWR, at 1.84 V with A and B low and VVDD at 1.94 V with both high, because the SLEEP edge couples into the floating VVDD
+     - 2.4 ns after SLEEP rises, Y of pg_nand2_1_s1 at tt sits at 1.84 V with A and B low, above VPWR, because the SLEEP edge couples into the floating VVDD. A probe deck with A and B high, not kept, put VVDD at 1.94 V.
      - minor
      - none yet; the sleep bench of step 6 judges Y between the rails asleep and must allow for or bound this overshoot
-     - probes of the second simulation in test point_pg_nand2_1_s1; the sleep bench comes in step 6
+     - test point_pg_nand2_1_s1_sleep_pin prints Y at the end of that sleep; the sleep bench comes in step 6
    * - C1
      - an S0 gate read by a sleeping S1 or S2 gate draws microamps through its whole sleep
      - major
@@ -132,7 +132,7 @@ Findings
      - wake-up has no Liberty arc and no Verilog path, and the datasheet's figure at the middle load hides a wake-up about 11 times longer at the largest load
      - major
      - wake-up from SLEEP falling to Y as a Liberty arc over the slew and load grid and a Verilog path delay, and the largest load's figure on the datasheet
-     - bench wake_load, below; the Liberty arc of S1 and S2 at tt and ss, compared at the middle point with a deck written directly in test point_pg_nand2_1_s1; the Verilog path in test verilog_delays_are_liberty_middle_entries. The datasheet comes in step 6.
+     - bench wake_load, below; the Liberty arc of S1 and S2 at tt and ss, compared at the middle point with a deck written directly in test point_pg_nand2_1_s1_wake; the Verilog path in test verilog_delays_are_liberty_middle_entries. The datasheet comes in step 6.
 
 The planted fault
 =================
