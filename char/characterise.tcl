@@ -332,7 +332,7 @@ proc char::main {arguments} {
         fail $where "ngspice ended with an error ($code): see $log"
     }
     set records [parse::log $log $where]
-    set tables [results::build $setup [dict values $tasks] $records $where $slews $loads]
+    set tables [results::build $setup [dict values $tasks] $records $where]
     dict set tables cell $cell
     dict set tables function_name $function_name
     dict set tables configuration $configuration

@@ -10,28 +10,7 @@ namespace eval liberty_writer {
 }
 
 proc liberty_writer::read_result {path} {
-    if {![file readable $path]} {
-        error "liberty: no characterisation result $path"
-    }
-    set file [open $path]
-    set text [read $file]
-    close $file
-    set result [dict create]
-    foreach line [split $text \n] {
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        if {[catch {llength $line} count] || $count != 2} {
-            error "liberty: $path holds the line '[string range $line 0 60]', which is no key and value"
-        }
-        dict set result {*}$line
-    }
-    foreach key {cell corner function inputs slews loads arcs pins leakage configuration} {
-        if {![dict exists $result $key]} {
-            error "liberty: $path has no $key"
-        }
-    }
-    return $result
+    return [results::read $path {cell corner function inputs slews loads arcs pins leakage configuration}]
 }
 
 proc liberty_writer::number {value} {

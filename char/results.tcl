@@ -5,6 +5,33 @@
 namespace eval results {}
 
 # Index of the greatest of VALUES; the first of equal ones.
+# A result file as char/characterise.tcl writes it, a key and a value a
+# line, as a dict. Each of KEYS must be there.
+proc results::read {path keys} {
+    if {![file readable $path]} {
+        error "results: no characterisation result $path"
+    }
+    set file [open $path]
+    set text [::read $file]
+    close $file
+    set result [dict create]
+    foreach line [split $text \n] {
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {[catch {llength $line} count] || $count != 2} {
+            error "results: $path holds the line '[string range $line 0 60]', which is no key and value"
+        }
+        dict set result {*}$line
+    }
+    foreach key $keys {
+        if {![dict exists $result $key]} {
+            error "results: $path has no $key"
+        }
+    }
+    return $result
+}
+
 # A state as a sorted list, for lookups.
 proc results::key {state} {
     return [lsort -stride 2 -index 0 $state]
@@ -81,7 +108,7 @@ proc results::choices {records kind pin count fields probe where} {
 # Energies subtract the leakage of the states before and after each edge,
 # from the operating points of the leakage task: a transient's current at
 # one time point rings under the trapezoidal rule and is no leakage figure.
-proc results::build {setup tasks records where slews loads} {
+proc results::build {setup tasks records where} {
     variable currents
     set vdd [dict get $setup vdd]
     set tables [dict create arcs {} pins {} wake {} leakage {}]

@@ -15,30 +15,8 @@ proc leakage_test::case {name} {
     return [file join $::root tests cases $name]
 }
 
-# Key and value lines of a characterisation result.
 proc leakage_test::result {path} {
-    if {![file readable $path]} {
-        error "no characterisation result $path"
-    }
-    set file [open $path]
-    set text [read $file]
-    close $file
-    set result [dict create]
-    foreach line [split $text \n] {
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        if {[catch {llength $line} count] || $count != 2} {
-            error "$path holds the line '[string range $line 0 60]', which is no key and value"
-        }
-        dict set result {*}$line
-    }
-    foreach key {inputs leakage} {
-        if {![dict exists $result $key]} {
-            error "$path has no $key"
-        }
-    }
-    return $result
+    return [results::read $path {inputs leakage}]
 }
 
 # Leakage states of CELL at tt from the harness, written to FOLDER/NAME.tcl.
