@@ -3,12 +3,14 @@
 PDK ?= sky130A
 ROOT := $(CURDIR)
 CELLS := pg_nand2_1
+TIES := pg_sleeptie_1
 CONFIGURATIONS := s0 s1 s2
 VARIANTS := $(foreach cell,$(CELLS),$(foreach configuration,$(CONFIGURATIONS),$(cell)_$(configuration)))
+ROW_CELLS := $(VARIANTS) $(TIES)
 MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
 LAYOUT_SOURCES := rules/relaxed.tcl $(wildcard pcells/*.tcl) assembly/build.tcl assembly/describe.tcl \
-	assembly/frame.tcl assembly/place.tcl assembly/wire.tcl assembly/label.tcl
+	assembly/frame.tcl assembly/place.tcl assembly/wire.tcl assembly/label.tcl assembly/tie.tcl
 CORNERS := tt ss
 LIBRARY_tt := vuvia__tt_025C_1v80
 LIBRARY_ss := vuvia__ss_100C_1v60
@@ -23,11 +25,11 @@ SYNTHESIS_LIBERTY := build/lib/synth/$(LIBRARY_tt)_virtual.lib
 
 all: mag lef lib synthlib verilog
 
-mag: $(VARIANTS:%=build/mag/%.mag)
-lef: $(VARIANTS:%=build/lef/%.lef)
-verilog: $(VARIANTS:%=build/verilog/%.v)
-gds: $(VARIANTS:%=build/gds/%.gds)
-extract: $(VARIANTS:%=build/extracted/%.spice)
+mag: $(ROW_CELLS:%=build/mag/%.mag)
+lef: $(ROW_CELLS:%=build/lef/%.lef)
+verilog: $(ROW_CELLS:%=build/verilog/%.v)
+gds: $(ROW_CELLS:%=build/gds/%.gds)
+extract: $(ROW_CELLS:%=build/extracted/%.spice)
 lib: $(foreach corner,$(CORNERS),build/lib/$(LIBRARY_$(corner)).lib)
 synthlib: $(SYNTHESIS_LIBERTY)
 
@@ -49,6 +51,13 @@ build/mag/$(1)_$(2).mag: cells/$(1).tcl $(LAYOUT_SOURCES) | kit
 endef
 $(foreach cell,$(CELLS),$(foreach configuration,$(CONFIGURATIONS),$(eval $(call layout,$(cell),$(configuration)))))
 
+define tie_layout
+build/mag/$(1).mag: cells/$(1).tcl $(LAYOUT_SOURCES) | kit
+	$$(call magic_run,mag/$(1),CELL=$(1) OUTPUT=$(ROOT)/build/mag,assembly/build.tcl)
+	@test -f $$@ || { echo "make: Magic wrote no $$@; see build/run/mag/$(1)/magic.log"; exit 1; }
+endef
+$(foreach tie,$(TIES),$(eval $(call tie_layout,$(tie))))
+
 build/lef/%.lef: build/mag/%.mag assembly/lef.tcl | kit
 	$(call magic_run,lef/$*,CELL=$* INPUT=$(ROOT)/build/mag OUTPUT=$(ROOT)/build/lef,assembly/lef.tcl)
 	@test -f $@ || { echo "make: Magic wrote no $@; see build/run/lef/$*/magic.log"; exit 1; }
@@ -58,8 +67,8 @@ build/gds/%.gds: build/mag/%.mag assembly/gds.tcl | kit
 	@test -f $@ || { echo "make: Magic wrote no $@; see build/run/gds/$*/magic.log"; exit 1; }
 
 # The netlists that signoff simulates, which the characterisation uses too
-$(VARIANTS:%=build/extracted/%.spice) &: $(VARIANTS:%=build/mag/%.mag) $(VARIANTS:%=cdl/%.cdl) signoff/vuvia.toml
-	signoff extract signoff/vuvia.toml $(VARIANTS) >/dev/null
+$(ROW_CELLS:%=build/extracted/%.spice) &: $(ROW_CELLS:%=build/mag/%.mag) $(ROW_CELLS:%=cdl/%.cdl) signoff/vuvia.toml
+	signoff extract signoff/vuvia.toml $(ROW_CELLS) >/dev/null
 
 # One ngspice deck a cell and corner, each in its own run folder
 function_of = $(patsubst %_s0,%,$(patsubst %_s1,%,$(patsubst %_s2,%,$(1))))
@@ -70,9 +79,16 @@ build/char/$(2)/$(1).tcl: build/extracted/$(1).spice cells/$(call function_of,$(
 endef
 $(foreach corner,$(CORNERS),$(foreach variant,$(VARIANTS),$(eval $(call characterisation,$(variant),$(corner)))))
 
+define tie_characterisation
+build/char/$(2)/$(1).tcl: build/extracted/$(1).spice cells/$(1).tcl char/tie.tcl $(CHARACTERISATION_SOURCES) | kit
+	@mkdir -p build/char/$(2)
+	tclsh char/tie.tcl $(1) $(2) $$@
+endef
+$(foreach corner,$(CORNERS),$(foreach tie,$(TIES),$(eval $(call tie_characterisation,$(tie),$(corner)))))
+
 define liberty
-build/lib/$(LIBRARY_$(1)).lib: $(VARIANTS:%=build/char/$(1)/%.tcl) $(VARIANTS:%=build/lef/%.lef) char/liberty.tcl
-	tclsh char/liberty.tcl $$@ $(VARIANTS:%=build/char/$(1)/%.tcl)
+build/lib/$(LIBRARY_$(1)).lib: $(ROW_CELLS:%=build/char/$(1)/%.tcl) $(ROW_CELLS:%=build/lef/%.lef) char/liberty.tcl
+	tclsh char/liberty.tcl $$@ $(ROW_CELLS:%=build/char/$(1)/%.tcl)
 endef
 $(foreach corner,$(CORNERS),$(eval $(call liberty,$(corner))))
 
@@ -85,6 +101,12 @@ $(foreach configuration,$(CONFIGURATIONS),build/verilog/$(1)_$(configuration).v)
 endef
 $(foreach cell,$(CELLS),$(eval $(call model,$(cell))))
 
+define tie_model
+build/verilog/$(1).v: cells/$(1).tcl assembly/verilog.tcl assembly/describe.tcl
+	tclsh assembly/verilog.tcl cells/$(1).tcl - build/verilog
+endef
+$(foreach tie,$(TIES),$(eval $(call tie_model,$(tie))))
+
 # The characterisation of pg_nand2_1 at tt, one deck after another on one core
 bench-char: $(foreach configuration,$(CONFIGURATIONS),build/extracted/pg_nand2_1_$(configuration).spice) | kit
 	@test -x /usr/bin/time || { echo "make: bench-char needs GNU time at /usr/bin/time"; exit 1; }
@@ -96,9 +118,9 @@ bench-char: $(foreach configuration,$(CONFIGURATIONS),build/extracted/pg_nand2_1
 
 # Copy the built views over the committed ones
 views: mag lef verilog lib synthlib
-	cp $(VARIANTS:%=build/mag/%.mag) mag/
-	cp $(VARIANTS:%=build/lef/%.lef) lef/
-	cp $(VARIANTS:%=build/verilog/%.v) verilog/
+	cp $(ROW_CELLS:%=build/mag/%.mag) mag/
+	cp $(ROW_CELLS:%=build/lef/%.lef) lef/
+	cp $(ROW_CELLS:%=build/verilog/%.v) verilog/
 	mkdir -p lib/synth
 	cp $(foreach corner,$(CORNERS),build/lib/$(LIBRARY_$(corner)).lib) lib/
 	cp $(SYNTHESIS_LIBERTY) lib/synth/

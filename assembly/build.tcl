@@ -4,8 +4,8 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 foreach source {rules/relaxed.tcl pcells/shapes.tcl pcells/fet.tcl pcells/via.tcl
-        pcells/header.tcl assembly/describe.tcl assembly/frame.tcl
-        assembly/place.tcl assembly/wire.tcl assembly/label.tcl} {
+        pcells/tap.tcl pcells/header.tcl assembly/describe.tcl assembly/frame.tcl
+        assembly/place.tcl assembly/wire.tcl assembly/label.tcl assembly/tie.tcl} {
     source [file join $root $source]
 }
 
@@ -15,7 +15,13 @@ namespace eval build {
 }
 
 proc build::cell {root name configuration} {
-    lassign [describe::load [file join $root cells $name.tcl]] name body
+    lassign [describe::load [file join $root cells $name.tcl]] name body kind
+    if {$kind eq "tie"} {
+        if {$configuration ne ""} {
+            error "$name is a tie cell and has no configuration; $configuration was asked for"
+        }
+        return [tie $name $body]
+    }
     set full ${name}_[string tolower $configuration]
     # Refuse an unknown configuration before drawing
     header::site $configuration B
@@ -30,6 +36,17 @@ proc build::cell {root name configuration} {
     label::cell [dict get $body inputs] $pins $width
     select top cell
     return [list $full [frame::properties $width]]
+}
+
+proc build::tie {name body} {
+    cellname rename (UNNAMED) $name
+    load $name
+    set drawn [tie::draw $name $body]
+    set width [dict get $drawn width]
+    frame::draw $width
+    label::tie [dict get $body output] [dict get $drawn pin] $width
+    select top cell
+    return [list $name [frame::tie_properties $width]]
 }
 
 # Fix the stamp and write the properties into the saved file.
@@ -54,12 +71,13 @@ if {[catch {
     if {[tech name] ne "sky130A"} {
         error "Magic loaded the technology [tech name]; the cells are drawn for sky130A"
     }
-    foreach variable {CELL CONFIGURATION OUTPUT} {
+    foreach variable {CELL OUTPUT} {
         if {![info exists env($variable)]} {
             error "set $variable"
         }
     }
-    lassign [build::cell $root $env(CELL) [string toupper $env(CONFIGURATION)]] full properties
+    set configuration [expr {[info exists env(CONFIGURATION)] ? [string toupper $env(CONFIGURATION)] : ""}]
+    lassign [build::cell $root $env(CELL) $configuration] full properties
     file mkdir $env(OUTPUT)
     set path [file join $env(OUTPUT) $full.mag]
     save $path

@@ -3,7 +3,9 @@
 
 namespace eval describe {
     variable cells {}
+    variable kinds {}
     variable keys {function inputs twin pmos nmos rows}
+    variable tie_keys {output twin pmos nmos}
     variable device_keys {d g s w}
 }
 
@@ -11,13 +13,15 @@ proc cell {name body} {
     describe::add $name $body
 }
 
+proc tie {name body} {
+    describe::add_tie $name $body
+}
+
 proc describe::fail {name args} {
     error "cell $name: [join $args {, }]"
 }
 
-proc describe::add {name body} {
-    variable cells
-    variable keys
+proc describe::keys {name body keys} {
     if {[catch {dict size $body}]} {
         fail $name "the description is not a list of keys and values"
     }
@@ -31,12 +35,58 @@ proc describe::add {name body} {
             fail $name "the key '$key' is missing"
         }
     }
-    dict set cells $name $body
 }
 
+proc describe::add {name body} {
+    variable cells
+    variable kinds
+    variable keys
+    describe::keys $name $body $keys
+    dict set cells $name $body
+    dict set kinds $name gate
+}
+
+# A tie cell: one nMOS holds the output at VGND, and one pMOS, whose gate
+# is the output, holds the nMOS gate at VPWR.
+proc describe::add_tie {name body} {
+    variable cells
+    variable kinds
+    variable tie_keys
+    describe::keys $name $body $tie_keys
+    set output [dict get $body output]
+    if {$output in {VPWR VGND}} {
+        fail $name "the output is the rail $output"
+    }
+    foreach kind {pmos nmos} rail {VPWR VGND} {
+        set devices [devices $name $kind $body]
+        if {[dict size $devices] != 1} {
+            fail $name "a tie cell has one $kind device, not [dict size $devices]"
+        }
+        dict set terminals $kind [lindex [dict values $devices] 0]
+        if {[dict get $terminals $kind s] ne $rail} {
+            fail $name "the $kind device's source is [dict get $terminals $kind s], not $rail"
+        }
+    }
+    set high [dict get $terminals pmos d]
+    if {$high in [list $output VPWR VGND]} {
+        fail $name "the pmos drain must be an inner net, not $high"
+    }
+    if {[dict get $terminals pmos g] ne $output || [dict get $terminals nmos d] ne $output} {
+        fail $name "the output $output must be the pmos gate and the nmos drain"
+    }
+    if {[dict get $terminals nmos g] ne $high} {
+        fail $name "the nmos gate must be $high, the pmos drain, so that no gate is tied to a rail"
+    }
+    dict set cells $name $body
+    dict set kinds $name tie
+}
+
+# Returns {name body kind}, kind gate or tie.
 proc describe::load {path} {
     variable cells
+    variable kinds
     set cells {}
+    set kinds {}
     if {![file readable $path]} {
         error "describe: no description at $path"
     }
@@ -47,8 +97,11 @@ proc describe::load {path} {
         error "describe: $path holds [dict size $cells] cells; one is expected"
     }
     set name [lindex [dict keys $cells] 0]
-    check $name [dict get $cells $name]
-    return [list $name [dict get $cells $name]]
+    set kind [dict get $kinds $name]
+    if {$kind eq "gate"} {
+        check $name [dict get $cells $name]
+    }
+    return [list $name [dict get $cells $name] $kind]
 }
 
 # Devices of one kind: {name {d net g net s net w width}}.
@@ -67,7 +120,7 @@ proc describe::devices {name kind body} {
                 fail $name "device $device has no '$key'"
             }
         }
-        if {![string is double -strict [dict get $terminals w]]} {
+        if {![string is double -strict [dict get $terminals w]] || [dict get $terminals w] <= 0} {
             fail $name "device $device has width '[dict get $terminals w]'"
         }
     }

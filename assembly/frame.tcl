@@ -25,6 +25,12 @@ namespace eval frame {
     variable nsdm {-0.19 1.015}
     variable psdm {1.395 4.085}
     variable hvtp {2.72 4.19}
+    # NSDM of the tie cell's ntap: it starts nsdm.1's 0.38 above the NSDM
+    # that Magic grows over the ndiff (1.03), and ends where hd's tap
+    # cell's NSDM ends.
+    variable tie_nsdm {1.41 2.53}
+    # Implant around a tap, as Magic grows it
+    variable implant_around 0.125
 }
 
 # The vertical stack from the bottom edge to the nwell top.
@@ -63,19 +69,39 @@ proc frame::file_units {rectangle} {
 # Properties of the cell in .mag file units (5 nm). Magic 8.3.629 saves
 # mask hints set in a session as empty strings, so the build writes these
 # into the saved file.
-proc frame::properties {width} {
+proc frame::properties {width {class CORE}} {
     variable height
     variable nsdm
     variable psdm
     variable hvtp
     return [list \
         FIXED_BBOX [file_units [list 0 0 $width $height]] \
-        LEFclass CORE \
+        LEFclass $class \
         LEFsite pgdbl \
         LEFsymmetry {X Y} \
         MASKHINTS_HVTP [file_units [list 0 [lindex $hvtp 0] $width [lindex $hvtp 1]]] \
         MASKHINTS_NSDM [file_units [list 0 [lindex $nsdm 0] $width [lindex $nsdm 1]]] \
         MASKHINTS_PSDM [file_units [list 0 [lindex $psdm 0] $width [lindex $psdm 1]]]]
+}
+
+# The tie cell's ntap sits where the gates have logic pMOS, so NSDM takes
+# that band to the side edges, as hd's tap cell has it, and PSDM starts
+# where NSDM ends.
+proc frame::tie_properties {width} {
+    variable height
+    variable nsdm
+    variable psdm
+    variable hvtp
+    variable tie_nsdm
+    return [list \
+        FIXED_BBOX [file_units [list 0 0 $width $height]] \
+        LEFclass {CORE TIELOW} \
+        LEFsite pgdbl \
+        LEFsymmetry {X Y} \
+        MASKHINTS_HVTP [file_units [list 0 [lindex $hvtp 0] $width [lindex $hvtp 1]]] \
+        MASKHINTS_NSDM [file_units [list 0 [lindex $nsdm 0] $width [lindex $nsdm 1] \
+            0 [lindex $tie_nsdm 0] $width [lindex $tie_nsdm 1]]] \
+        MASKHINTS_PSDM [file_units [list 0 [lindex $tie_nsdm 1] $width [lindex $psdm 1]]]]
 }
 
 proc frame::draw {width} {

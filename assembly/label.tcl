@@ -13,6 +13,7 @@ proc label::kind {pin} {
         VPWR {return {power bidirectional}}
         VPB {return {power bidirectional}}
         Y {return {signal output}}
+        LO {return {signal output}}
         default {return {signal input}}
     }
 }
@@ -45,4 +46,17 @@ proc label::cell {inputs pins width} {
         [expr {[lsearch $order VPB] + 1}]
     label::pin VNB pwell [list 0.14 [expr {-$tag / 2}] [expr {0.14 + $tag}] [expr {$tag / 2}]] \
         [expr {[lsearch $order VNB] + 1}]
+}
+
+# The tie cell's pins: its taps join VPB to VPWR and VNB to VGND, so it has
+# no well pins, as hd's tap cells have none.
+proc label::tie {output pin width} {
+    set order [list VGND VPWR $output]
+    set half [expr {$frame::rail / 2.0}]
+    foreach y [list 0 $frame::height] {
+        label::pin VGND metal1 [list 0 [expr {$y - $half}] $width [expr {$y + $half}]] 1
+    }
+    set middle [expr {$frame::height / 2.0}]
+    label::pin VPWR metal1 [list 0 [expr {$middle - $half}] $width [expr {$middle + $half}]] 2
+    label::pin $output li $pin 3
 }

@@ -3,8 +3,9 @@
 # A cell FUNCTION_sN gets the area A x d0 / dn, after "A power-gated
 # via-configurable logic block for structured ASICs", Section IV, equation 1,
 # so that synthesis prefers slower, power-gated configurations off the
-# critical path. The output is the input text with only the library name and
-# the cells' area lines changed.
+# critical path. A tie cell, named otherwise and without arcs, keeps its
+# area. The output is the input text with only the library name and the
+# cells' area lines changed.
 
 source [file join [file dirname [info script]] liberty_reader.tcl]
 
@@ -123,13 +124,28 @@ proc virtual::cells {library} {
     foreach cell $cells {
         set name [name $cell]
         if {![regexp {^(.+)_s([0-9]+)$} $name -> function configuration]} {
-            error "the cell $name is not named FUNCTION_sN"
+            # A tie cell has no configuration and no delay, and keeps its area.
+            set timed [concat {*}[lmap pin [liberty::children $cell pin] {liberty::children $pin timing}]]
+            if {[llength $timed]} {
+                error "the cell $name is not named FUNCTION_sN and has timing arcs"
+            }
+            foreach pin [liberty::children $cell pin] {
+                if {[liberty::has $pin function] && [liberty::attribute $pin function] ni {0 1}} {
+                    error "the cell $name is not named FUNCTION_sN and is no tie cell"
+                }
+            }
+            set area [liberty::attribute $cell area]
+            dict set found $name [dict create configuration none area $area virtual $area]
+            continue
         }
         lassign [delay $cell] d slew load
         dict set found $name [dict create function $function configuration $configuration \
             area [liberty::attribute $cell area] delay $d slew $slew load $load]
     }
     dict for {name figures} $found {
+        if {[dict get $figures configuration] eq "none"} {
+            continue
+        }
         set sibling [dict get $figures function]_s0
         if {![dict exists $found $sibling]} {
             error "$name has no S0 sibling $sibling"
@@ -179,7 +195,7 @@ proc virtual::text {text input cells} {
             if {$cell in $changed} {
                 error "the cell $cell has two area lines"
             }
-            if {[dict get $cells $cell configuration] != 0} {
+            if {[dict get $cells $cell configuration] ni {0 none}} {
                 set line $head[number [dict get $cells $cell virtual]]$tail
             }
             lappend changed $cell

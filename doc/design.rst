@@ -2,7 +2,7 @@
 vuvia-header: design of the cells
 =====================================
 
-The library's first cell is pg_nand2_1, a two-input NAND with its own power switch. We draw it in three configurations that share one footprint and differ only in contact cuts. This page describes the cell as it is built now, what departs from the plan ("vuvia-header: architecture") and why, and which run made each figure.
+The library's first cell is pg_nand2_1, a two-input NAND with its own power switch. We draw it in three configurations that share one footprint and differ only in contact cuts. Beside it stands pg_sleeptie_1, which holds the SLEEP pins of an always-on group low (see "The sleep-tie cell" below). This page describes the cells as they are built now, what departs from the plan ("vuvia-header: architecture") and why, and which run made each figure.
 
 The cell
 ========
@@ -258,3 +258,53 @@ pg_nand2_1_s2  10.0096    0.133114    8.40983
 =============  =========  ==========  ===================
 
 The same function applied to the paper's NAND2X1 (Table I: 13.317 um2, delays 0.137, 0.200 and 0.167 ns) gives 13.317, 9.122 and 10.925 um2, against the printed 13.317, 9.167 and 10.968. The differences, 0.045 and 0.043 um2, come from the rounding of the printed delays, so test virtual_paper_table_one asserts our arithmetic and prints them.
+
+The sleep-tie cell
+==================
+
+A group of pg cells that must never sleep still has SLEEP pins. They must not be tied to a rail directly, because a glitch or a discharge on the rail then reaches the gate oxide with no channel in between, which is why cell libraries have tie cells. pg_sleeptie_1 drives them instead. Its nfet_01v8 (W 0.65) holds LO at VGND, and its gate, the internal net HOLD, is held at VPWR by a pfet_01v8_hvt (W 0.86) whose gate is LO. So LO reaches VGND through a channel and no gate in the cell sees a rail.
+
+=======  =========  ==============================================================
+pin      direction  meaning
+=======  =========  ==============================================================
+VGND     ground     the met1 rails at the bottom and top edges
+VPWR     power      the met1 rail in the middle of the cell
+LO       output     on li1, 0 whenever VPWR is up
+=======  =========  ==============================================================
+
+The cell carries its own taps, so its wells are VPWR and VGND and it has no VPB or VNB pin, as hd's tap cells have none. It sits on the pgdbl site, 4 sites wide and 10.01 um2 like pg_nand2_1, and has the LEF class CORE TIELOW. Its description in cells/pg_sleeptie_1.tcl gives the two devices. The layout is drawn by assembly/tie.tcl with the PCells the gates use and pcells/tap.tcl.
+
+==================  ==============================================================================
+row                 holds
+==================  ==============================================================================
+logic nMOS          the nfet, LO on its left column and VGND on its right
+band                the HOLD gate contact, two licons
+logic pMOS          an ntap with two licons under the pfet's source column
+header              the pfet where a gate has its headers, HOLD on its left and VPWR on its right
+SLEEP band          the LO gate contact, two licons, where a gate has SLEEP
+top                 a ptap with two licons under the top VGND rail
+==================  ==============================================================================
+
+LO climbs the left side in li1 from the nfet drain to the pfet's gate contact. HOLD runs down the pfet's drain column to the nfet's gate contact. The ntap and the pfet source share one li1 column and the two stacked mcons on the widened VPWR rail. The ntap needs NSDM where a gate has its logic pMOS, so NSDM runs from 1.41 to 2.53 um to the side edges, as hd's tap cell has it, and PSDM starts at 2.53 um. Its lower edge keeps nsdm.1's 0.38 um from the NSDM that Magic grows over the nfet, which reaches 1.03 um. The first build, with NSDM from 1.395 um, failed signoff's drc there, and the licon.14 and licon.9 rules moved the ptap up to keep 0.235 um from the LO gate licons.
+
+Characterisation
+----------------
+
+char/tie.tcl runs one deck for each corner around the netlist that ``signoff extract`` writes, with the same reduced models and options as the gates. Its figures are printed in build/char/CORNER/pg_sleeptie_1.tcl by ``make lib``.
+
+===================================  ===========  ===========
+figure                               tt           ss
+===================================  ===========  ===========
+LO to VGND, 1 uA into LO (kOhm)      1.40         2.29
+power-up load, LO to VPWR (pF)       2.047        1.921
+LO peak during power-up (V)          1.06         1.03
+LO under 10 % of VDD after (ns)      830          889
+===================================  ===========  ===========
+
+Both FETs are on with no voltage across them, so the models give the cell no leakage. The operating point's current into VPWR lies within ten times gmin times VDD (3.2e-8 nW at tt), and the Liberty gives 0. The n-well's junction to the substrate is not in the extracted netlist, so this leaves out the only real leakage path of the cell.
+
+In the power-up, VPWR rises from 0 to VDD in 1 us, and LO carries the largest load that the kit gives its own tie cell, sky130_fd_sc_hd__conb_1, as a capacitor to VPWR. That is the worst sense for this circuit, because SLEEP pins are header gates over the VPWR well and pull LO up while VPWR rises. LO follows VPWR at first, until the pfet turns on and the nfet pulls LO back, 70 ns before VPWR reaches 90 % at tt and 11 ns before at ss. The Liberty gives this load as LO's max_capacitance.
+
+Datasheet line: pg_sleeptie_1 drives the SLEEP pins of pg cells, up to 2.047 pF of them at tt (about 960 SLEEP pins of pg_nand2_1 at 2.13 fF each, before wiring), and holds them at VGND through 1.40 kOhm once VPWR is up.
+
+The Verilog model is ``assign LO = 1'b0;`` with VGND and VPWR under USE_POWER_PINS, and the synthesis Liberty keeps the cell's physical area, because it has no configuration.

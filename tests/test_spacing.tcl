@@ -27,8 +27,7 @@ proc spacing_test::expect_line {output line} {
 
 test spacing_passes_built_cells {
     built_gds
-    foreach configuration {s0 s1 s2} {
-        set cell pg_nand2_1_$configuration
+    foreach cell {pg_nand2_1_s0 pg_nand2_1_s1 pg_nand2_1_s2 pg_sleeptie_1} {
         lassign [spacing_test::audit [file join $root build gds $cell.gds] $cell] status output
         if {$status != 0} {
             error "$cell: $output"

@@ -214,9 +214,19 @@ test virtual_refuses_function_of_no_input {
     expect [refusal {virtual::pins $cell}] "f_s0 has 2 output pins; one is expected"
 }
 
-test virtual_refuses_library_without_configurations {
-    set library [virtual_test::parsed {library (test) { cell (tie_1) { area : 1; } }}]
-    expect [refusal {virtual::cells $library}] "the cell tie_1 is not named FUNCTION_sN"
+test virtual_keeps_tie_area_and_refuses_timed_cells_without_configuration {
+    set library [virtual_test::parsed {library (test) { cell (tie_1) {
+        area : 1.5; pin (LO) { direction : output; function : "0"; }
+    } }}]
+    expect [dict get [virtual::cells $library] tie_1] {configuration none area 1.5 virtual 1.5}
+    set library [virtual_test::parsed {library (test) { cell (nand_1) {
+        area : 1; pin (Y) { direction : output; timing () { related_pin : "A"; } }
+    } }}]
+    expect [refusal {virtual::cells $library}] "the cell nand_1 is not named FUNCTION_sN and has timing arcs"
+    set library [virtual_test::parsed {library (test) { cell (inv_1) {
+        area : 1; pin (Y) { direction : output; function : "!A"; }
+    } }}]
+    expect [refusal {virtual::cells $library}] "the cell inv_1 is not named FUNCTION_sN and is no tie cell"
     set library [virtual_test::parsed {library (test) { time_unit : "1ns"; }}]
     expect [refusal {virtual::cells $library}] "the library holds no cell"
 }
