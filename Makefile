@@ -23,7 +23,7 @@ SYNTHESIS_LIBERTY := build/lib/synth/$(LIBRARY_tt)_virtual.lib
 .PHONY: all mag lef verilog gds extract lib synthlib views check test signoff kit bench-char clean
 .DELETE_ON_ERROR:
 
-all: mag lef lib synthlib verilog
+all: mag lef lib synthlib verilog block
 
 mag: $(ROW_CELLS:%=build/mag/%.mag)
 lef: $(ROW_CELLS:%=build/lef/%.lef)
@@ -124,6 +124,8 @@ views: mag lef verilog lib synthlib
 	mkdir -p lib/synth
 	cp $(foreach corner,$(CORNERS),build/lib/$(LIBRARY_$(corner)).lib) lib/
 	cp $(SYNTHESIS_LIBERTY) lib/synth/
+
+include block/block.mk
 
 test: all
 	tclsh tests/run.tcl

@@ -308,3 +308,53 @@ In the power-up, VPWR rises from 0 to VDD in 1 us, and LO carries the largest lo
 Datasheet line: pg_sleeptie_1 drives the SLEEP pins of pg cells, up to 2.047 pF of them at tt (about 960 SLEEP pins of pg_nand2_1 at 2.13 fF each, before wiring), and holds them at VGND through 1.40 kOhm once VPWR is up.
 
 The Verilog model is ``assign LO = 1'b0;`` with VGND and VPWR under USE_POWER_PINS, and the synthesis Liberty keeps the cell's physical area, because it has no configuration.
+
+The demo block
+==============
+
+The demo block shows the cells placed and routed in a real block beside sky130_fd_sc_hd cells. block/demo.v is written by block/demo.tcl. It has eight lanes, and each lane holds six pg_nand2_1 gates: S0, S1 and S2 in a sleeping group and again in an always-on group. Three stages of hd flip-flops feed them, and their outputs are captured in hd flip-flops and folded through hd XOR gates into one output flip-flop a lane. The port ``sleep`` drives the sleeping group's SLEEP pins through a tree of nine hd buffers, and each sleeping gate reaches its capture flip-flop only through a sky130_fd_sc_hd__lpflow_inputiso0p_1 on the same tree. One pg_sleeptie_1 a lane holds the SLEEP pins of the always-on group low.
+
+``make block`` runs OpenROAD-flow-scripts on the sky130hd platform from scratch in build/block/flow, with block/config.mk. Our site LEF, the built LEF, GDS and tt Liberty of every row cell are added to the platform's (ADDITIONAL_LEFS, ADDITIONAL_GDS, ADDITIONAL_LIBS), and ADDITIONAL_SITES = pgdbl gives the pgdbl rows over the unithd rows. The kit's tap cells, fill cells and power grid are the platform's own, OR_SEED is 7 and NUM_CORES is what ``nproc`` gives. Yosys is skipped because the netlist is already mapped. A second run in another folder gave the same database at every step.
+
+Three hooks keep the block as written. After synthesis, block/keep.tcl marks the pg gates, the sleep ties, the isolation cells, the sleep tree's buffers and the nets between them dont_touch. Without it global placement removed all nine sleep buffers, and the resizer is free to swap S0, S1 and S2, which share one footprint and function. Around the power grid, block/pdn_before.tcl takes the pgdbl rows out and block/pdn_after.tcl puts them back (R21 in doc/design_review.rst). pdngen lays each met1 followpin by the orientation of the row under it, so with the pgdbl rows present it put VDD on every second VGND line. It also skips dont_touch instances when it connects supplies, so the hooks lift the marks for that step.
+
+After the flow, ``make block`` runs the block's own checks and stops on any failure.
+
+====================  ==========================================================================================
+check                 what it asks of the block
+====================  ==========================================================================================
+block/check.tcl       every dont_touch cell and net of synthesis reaches the final database unchanged, and check_placement is clean
+block/rows.tcl        every pg cell sits on a pgdbl row, on its site grid, with VGND rails at its bottom and top edges and VPWR across its middle
+block/cells.tcl       block/demo.v and the final netlist use every row cell that signoff/vuvia.toml lists and no other cell of ours
+block/isolation.tcl   no output of a switchable S1 or S2 cell reaches a powered cell's input except through an isolation cell of its own sleep domain (C1)
+====================  ==========================================================================================
+
+The tests in tests/test_block.tcl and tests/test_block_check.tcl give each check cases that must fail. block/rows.tcl, for example, fails a database in which one pg cell has moved one unithd row up, so that VPWR lies at its edges. block/isolation.tcl reads any flat mapped netlist, so a designer can run it on a block of their own.
+
+The table gives the block from one ``make block`` on this machine (8 cores, shared with other work), printed by ``tclsh block/figures.tcl build/block/flow``.
+
+=====================  ==============================================================
+figure                 value
+=====================  ==============================================================
+die                    85.82 by 85.82 um
+core                   83.26 by 81.60 um
+utilisation            48.7 %, fill left out
+pg_nand2_1 S0, S1, S2  16 each
+pg_sleeptie_1          8
+hd flip-flops          80
+hd logic               48 xor2_1
+isolation cells        24
+buffers and inverters  40 (9 in the sleep tree, 16 at the ports, 15 in the clock tree)
+tap cells              96
+fill cells             655
+wire length            4082 um
+flow stages            synth 2.2 s, floorplan 5.9 s, place 7.7 s, cts 5.2 s, route 24.6 s, finish 10.3 s
+flow wall time         92 s, as ``make block`` printed it
+=====================  ==============================================================
+
+The wall time holds ORFS's own start-up for each stage, which the stage times leave out. At a 5 ns clock the block meets timing at tt with 2.91 ns of setup slack and 0.41 ns of hold slack, by the flow's 6_finish.rpt of the same run. block/constraint.sdc gives only the clock and input and output delays of 20 % of the period, and the flow times with our tt Liberty beside the platform's. signoff's routed check passes on it: the block uses every row cell as drawn, Magic's and KLayout's DRC find nothing, and its LVS matches 3411 devices.
+
+.. image:: images/block.png
+   :alt: the routed demo block
+
+doc/images/block.png is drawn by ``$PYTHON_EXE block/picture.py`` from build/block/6_final.gds with the platform's layer colours.

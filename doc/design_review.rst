@@ -2,9 +2,9 @@
 vuvia-header: design review table
 =====================================
 
-This table follows each finding of the plan's review ("Design review of the architecture") and of the review cases that came later, from the failing case to the test or run that covers it. Findings R1 to R12 are the plan review's. R13 to R18 came from sign-off runs of our first build and from reading its layout, R19 and R20 from the tests of the characterisation. C1 to C3 are the cases of the second review of the plan. A finding whose part is not built yet names the step of the plan ("vuvia-header: architecture", Order of work) that builds it, and stays in signoff/pending until its test exists.
+This table follows each finding of the plan's review ("Design review of the architecture") and of the review cases that came later, from the failing case to the test or run that covers it. Findings R1 to R12 are the plan review's. R13 to R18 came from sign-off runs of our first build and from reading its layout, R19 and R20 from the tests of the characterisation, R21 from the demo block. C1 to C3 are the cases of the second review of the plan. A finding whose part is not built yet names the step of the plan ("vuvia-header: architecture", Order of work) that builds it, and stays in signoff/pending until its test exists.
 
-Unless a row says otherwise, "the sign-off run" is ``signoff run signoff/vuvia.toml`` on the three pg_nand2_1 cells, as ``make check`` runs it.
+Unless a row says otherwise, "the sign-off run" is ``signoff run signoff/vuvia.toml`` on the row cells, as ``make check`` runs it.
 
 Findings
 ========
@@ -27,7 +27,7 @@ Findings
      - nMOS poly 0.19 um from hd poly in the row below
      - minor
      - ndiff from 0.255 um, poly from 0.105 um
-     - the sign-off run's abutment, where each cell meets itself and others across both VGND rails; the routed block's DRC comes in step 3
+     - the sign-off run's abutment, where each cell meets itself and others across both VGND rails, and the sign-off run's routed check, whose Magic and KLayout DRC pass on the demo block with 56 pg cells in rows beside hd rows (doc/design.rst, "The demo block")
    * - R3
      - an inner gate's contact pad 0.24 um from its neighbours at a 0.46 pitch
      - major
@@ -118,11 +118,16 @@ Findings
      - minor
      - none yet; the sleep bench of step 6 judges Y between the rails asleep and must allow for or bound this overshoot
      - test point_pg_nand2_1_s1_sleep_pin prints Y at the end of that sleep; the sleep bench comes in step 6
+   * - R21
+     - with pgdbl rows in the floorplan, pdngen lays the met1 followpins by every row's orientation, so VDD lands on every second VGND line of the block and shorts hd cells too (418 unconnected instances in the first trial of the demo block)
+     - major
+     - block/pdn_before.tcl takes the pgdbl rows out while the platform's grid is built, and block/pdn_after.tcl puts them back
+     - block/rows.tcl judges the rails under every pg cell of the routed block; test block_rows_fails_a_grid_built_over_pgdbl_rows keeps the failing grid as a case
    * - C1
      - an S0 gate read by a sleeping S1 or S2 gate draws microamps through its whole sleep
      - major
-     - a cell that stays powered during sleep, S0 on the same SLEEP net included, reads a pg output only through an isolation cell; doc/design.rst says so. The check of mapped netlists and the block comes in step 3.
-     - bench sleep_crowbar, below
+     - a cell that stays powered during sleep, S0 on the same SLEEP net included, reads a pg output only through an isolation cell; doc/design.rst says so. block/isolation.tcl finds every switchable output that reaches a powered input unisolated in a mapped netlist.
+     - bench sleep_crowbar, below; block/isolation.tcl on the demo block's final netlist in ``make block``, and its cases in tests/test_block.tcl (an S1 output into a flip-flop, into an S0 cell, into another sleep domain, and an isolation cell on the wrong domain, each failing)
    * - C2
      - sleep leakage counted at VPWR alone misses the n-well current through VPB
      - major

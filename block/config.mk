@@ -1,0 +1,32 @@
+# ORFS configuration of the demo block. block/block.mk passes the project
+# root, the row cells and the typical Liberty file on the command
+# line as VUVIA_ROOT, VUVIA_CELLS and VUVIA_LIBERTY.
+$(foreach variable,VUVIA_ROOT VUVIA_CELLS VUVIA_LIBERTY,\
+	$(if $($(variable)),,$(error block/config.mk: $(variable) is not set; run the flow through block/block.mk)))
+
+export PLATFORM = sky130hd
+export DESIGN_NAME = vuvia_demo
+
+# The netlist is structural, so Yosys is skipped.
+export SYNTH_NETLIST_FILES ?= $(VUVIA_ROOT)/block/demo.v
+export SDC_FILE = $(VUVIA_ROOT)/block/constraint.sdc
+
+# The site LEF goes first, because the cell LEFs name its site.
+export ADDITIONAL_LEFS = $(VUVIA_ROOT)/lef/vuvia_site.lef $(VUVIA_CELLS:%=$(VUVIA_ROOT)/build/lef/%.lef)
+export ADDITIONAL_LIBS = $(VUVIA_LIBERTY)
+export ADDITIONAL_GDS = $(VUVIA_CELLS:%=$(VUVIA_ROOT)/build/gds/%.gds)
+export ADDITIONAL_SITES = pgdbl
+
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY = 0.55
+# OR_SEED reaches only the detailed router.
+export OR_SEED = 7
+export NUM_CORES := $(shell nproc)
+
+# Without dont_touch marks global placement removes the sleep buffers, and
+# the resizer may swap S0, S1 and S2, which share one footprint and function.
+export POST_SYNTH_TCL = $(VUVIA_ROOT)/block/keep.tcl
+
+# pdngen would lay VDD followpins on the VGND rails of pgdbl rows.
+export PRE_PDN_TCL = $(VUVIA_ROOT)/block/pdn_before.tcl
+export POST_PDN_TCL = $(VUVIA_ROOT)/block/pdn_after.tcl

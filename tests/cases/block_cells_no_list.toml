@@ -1,0 +1,3 @@
+# A library without its cell list.
+[library]
+layout = "build/mag/{cell}.mag"

@@ -13,7 +13,7 @@ The cells sit on their own site, pgdbl (0.46 by 5.44 um), whose rows lie over tw
 ## Setting up a fresh machine
 
 ```sh
-make          # builds every view: .mag, LEF, Liberty and Verilog under build/
+make          # builds every view (.mag, LEF, Liberty, Verilog) and the routed demo block under build/
 make check    # runs the tests and sign-off, then prints signoff/pending
 ```
 
@@ -29,6 +29,10 @@ make check    # runs the tests and sign-off, then prints signoff/pending
 | lib/synth/ | the synthesis Liberty, whose areas are virtual; for synthesis only, never for timing sign-off |
 | verilog/ | one model per cell, with the Liberty's middle delays in its specify block |
 
+The library holds pg_nand2_1 in S0, S1 and S2, and the sleep-tie cell pg_sleeptie_1, whose output LO holds the SLEEP pins of a group that must stay awake.
+
+`make block` places and routes the demo block of block/ with OpenROAD-flow-scripts on the sky130hd platform, our cells beside sky130_fd_sc_hd cells, into build/block/, and runs the block's own checks on it. The sign-off's routed check reads its database and GDS.
+
 `make lib` characterises each cell at each corner with one ngspice deck (char/), and `make -j` runs the decks side by side. `make bench-char` runs the three decks of pg_nand2_1 at tt one after another on one core and prints the time and peak memory of each; it needs GNU time at /usr/bin/time.
 
 ## Tools
@@ -42,7 +46,8 @@ The other tools are used where they lie, with the kit under `$PDK_ROOT` (the kit
 | Magic | layout, GDS and LEF | `magic -dnull -noconsole --version` |
 | netgen | LVS, through signoff | `netgen -batch quit` |
 | ngspice | characterisation, and simulation through signoff and the benches | `ngspice --version` |
-| KLayout | DRC through signoff, and the GDS tests | `klayout -v` |
+| KLayout | DRC through signoff, the GDS tests and the picture of the block | `klayout -v` |
+| OpenROAD-flow-scripts | the demo block, in `$FLOW_HOME` | `openroad -version` |
 | Tcl | the build and the tests | `echo 'puts [info patchlevel]' \| tclsh` |
 
 .ci/run installs the Debian packages it uses, prints these versions, runs `make check` and prints the time of each part.
