@@ -69,12 +69,12 @@ proc frame::file_units {rectangle} {
 # Properties of the cell in .mag file units (5 nm). Magic 8.3.629 saves
 # mask hints set in a session as empty strings, so the build writes these
 # into the saved file.
-proc frame::properties {width {class CORE}} {
+proc frame::properties {width {class CORE} {hints {}}} {
     variable height
     variable nsdm
     variable psdm
     variable hvtp
-    return [list \
+    set properties [dict create \
         FIXED_BBOX [file_units [list 0 0 $width $height]] \
         LEFclass $class \
         LEFsite pgdbl \
@@ -82,26 +82,20 @@ proc frame::properties {width {class CORE}} {
         MASKHINTS_HVTP [file_units [list 0 [lindex $hvtp 0] $width [lindex $hvtp 1]]] \
         MASKHINTS_NSDM [file_units [list 0 [lindex $nsdm 0] $width [lindex $nsdm 1]]] \
         MASKHINTS_PSDM [file_units [list 0 [lindex $psdm 0] $width [lindex $psdm 1]]]]
+    return [dict merge $properties $hints]
 }
 
 # The tie cell's ntap sits where the gates have logic pMOS, so NSDM takes
 # that band to the side edges, as hd's tap cell has it, and PSDM starts
 # where NSDM ends.
 proc frame::tie_properties {width} {
-    variable height
     variable nsdm
     variable psdm
-    variable hvtp
     variable tie_nsdm
-    return [list \
-        FIXED_BBOX [file_units [list 0 0 $width $height]] \
-        LEFclass {CORE TIELOW} \
-        LEFsite pgdbl \
-        LEFsymmetry {X Y} \
-        MASKHINTS_HVTP [file_units [list 0 [lindex $hvtp 0] $width [lindex $hvtp 1]]] \
+    return [properties $width {CORE TIELOW} [dict create \
         MASKHINTS_NSDM [file_units [list 0 [lindex $nsdm 0] $width [lindex $nsdm 1] \
             0 [lindex $tie_nsdm 0] $width [lindex $tie_nsdm 1]]] \
-        MASKHINTS_PSDM [file_units [list 0 [lindex $tie_nsdm 1] $width [lindex $psdm 1]]]]
+        MASKHINTS_PSDM [file_units [list 0 [lindex $tie_nsdm 1] $width [lindex $psdm 1]]]]]
 }
 
 proc frame::draw {width} {

@@ -7,7 +7,9 @@ BLOCK_RESULTS := $(BLOCK_FLOW)/results/sky130hd/vuvia_demo/base
 BLOCK_SOURCES := block/demo.v block/config.mk block/constraint.sdc block/keep.tcl block/pdn_before.tcl block/pdn_after.tcl \
 	block/check.tcl block/rows.tcl block/cells.tcl block/isolation.tcl block/netlist.tcl signoff/vuvia.toml \
 	lef/vuvia_site.lef $(BLOCK_CELLS:%=build/lef/%.lef) $(BLOCK_CELLS:%=build/gds/%.gds) $(TYPICAL_LIBERTY)
-ORFS = $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(ROOT)/block/config.mk \
+# ORFS's own Makefile is not safe under -j, so the flow runs its stages one
+# after another, each on NUM_CORES threads.
+ORFS = $(MAKE) -j1 --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(ROOT)/block/config.mk \
 	VUVIA_ROOT=$(ROOT) VUVIA_CELLS="$(BLOCK_CELLS)" VUVIA_LIBERTY=$(ROOT)/$(TYPICAL_LIBERTY)
 
 .PHONY: block

@@ -253,6 +253,22 @@ proc char::tasks {function inputs switched middle points slews} {
     return $tasks
 }
 
+# Runs deck.sp in FOLDER on one thread and returns the path of its log.
+proc char::simulate {folder where} {
+    set file [open [file join $folder .spiceinit] w]
+    puts $file "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=8"
+    close $file
+    set log [file join $folder deck.log]
+    set here [pwd]
+    cd $folder
+    set status [catch {exec stdbuf -oL -eL ngspice -b deck.sp >& $log} message]
+    cd $here
+    if {$status} {
+        fail $where "ngspice ended with an error ([lindex $::errorCode 0]): see $log"
+    }
+    return $log
+}
+
 proc char::main {arguments} {
     global root
     if {[llength $arguments] < 3 || [llength $arguments] % 2 == 0} {
@@ -317,20 +333,8 @@ proc char::main {arguments} {
         puts -nonewline $file $text
         close $file
     }
-    set file [open [file join $folder .spiceinit] w]
-    puts $file "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=8"
-    close $file
-
-    set log [file join $folder deck.log]
-    set here [pwd]
-    cd $folder
-    set status [catch {exec stdbuf -oL -eL ngspice -b deck.sp >& $log} message]
-    cd $here
     set where "$cell at $corner_name"
-    if {$status} {
-        set code [lindex $::errorCode 0]
-        fail $where "ngspice ended with an error ($code): see $log"
-    }
+    set log [simulate $folder $where]
     set records [parse::log $log $where]
     set tables [results::build $setup [dict values $tasks] $records $where]
     dict set tables cell $cell

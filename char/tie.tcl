@@ -169,19 +169,8 @@ proc tie::main {arguments} {
     set file [open [file join $folder deck.sp] w]
     puts -nonewline $file [deck $setup]
     close $file
-    set file [open [file join $folder .spiceinit] w]
-    puts $file "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=8"
-    close $file
-
-    set log [file join $folder deck.log]
-    set here [pwd]
-    cd $folder
-    set status [catch {exec stdbuf -oL -eL ngspice -b deck.sp >& $log} message]
-    cd $here
     set where "$cell at $corner_name"
-    if {$status} {
-        error "tie $where: ngspice ended with an error: see $log"
-    }
+    set log [char::simulate $folder $where]
     set figures [figures $setup [parse::log $log $where] $where]
     set file [open $result w]
     puts $file "# Characterisation of $cell at $corner_name, written by char/tie.tcl from $log"

@@ -247,44 +247,21 @@ test tie_describe_accepts_sleeptie {
     expect [lindex [describe::load [file join $root cells pg_nand2_1.tcl]] 2] gate
 }
 
-test tie_describe_refuses_pmos_gate_not_output {
-    lassign [tie_test::describe_refusal pmos_gate] path message
-    expect $message "describe: $path could not be read: cell pg_sleeptie_1: the output LO must be the pmos gate and the nmos drain"
-}
-
-test tie_describe_refuses_nmos_gate_on_rail {
-    lassign [tie_test::describe_refusal nmos_gate_rail] path message
-    expect $message "describe: $path could not be read: cell pg_sleeptie_1: the nmos gate must be HOLD, the pmos drain, so that no gate is tied to a rail"
-}
-
-test tie_describe_refuses_two_nmos {
-    lassign [tie_test::describe_refusal two_nmos] path message
-    expect $message "describe: $path could not be read: cell pg_sleeptie_1: a tie cell has one nmos device, not 2"
-}
-
-test tie_describe_refuses_pmos_source_on_vgnd {
-    lassign [tie_test::describe_refusal pmos_source] path message
-    expect $message "describe: $path could not be read: cell pg_sleeptie_1: the pmos device's source is VGND, not VPWR"
-}
-
-test tie_describe_refuses_missing_key {
-    lassign [tie_test::describe_refusal missing_key] path message
-    expect $message "describe: $path could not be read: cell pg_sleeptie_1: the key 'twin' is missing"
-}
-
-test tie_describe_refuses_output_on_a_rail {
-    lassign [tie_test::describe_refusal output_rail] path message
-    expect $message "describe: $path could not be read: cell pg_sleeptie_1: the output is the rail VGND"
-}
-
-test tie_describe_refuses_zero_width {
-    lassign [tie_test::describe_refusal zero_width] path message
-    expect $message "describe: $path could not be read: cell pg_sleeptie_1: device MP has width '0'"
-}
-
-test tie_describe_refuses_unknown_key {
-    lassign [tie_test::describe_refusal unknown_key] path message
-    expect $message "describe: $path could not be read: cell pg_sleeptie_1: unknown key 'inputs'; the keys are output, twin, pmos, nmos"
+# Each case of tests/cases/describe_tie_*.tcl with the reason it is refused
+test tie_describe_refusals {
+    foreach {name reason} {
+        pmos_gate {the output LO must be the pmos gate and the nmos drain}
+        nmos_gate_rail {the nmos gate must be HOLD, the pmos drain, so that no gate is tied to a rail}
+        two_nmos {a tie cell has one nmos device, not 2}
+        pmos_source {the pmos device's source is VGND, not VPWR}
+        missing_key {the key 'twin' is missing}
+        output_rail {the output is the rail VGND}
+        zero_width {device MP has width '0'}
+        unknown_key {unknown key 'inputs'; the keys are output, twin, pmos, nmos}
+    } {
+        lassign [tie_test::describe_refusal $name] path message
+        expect $message "describe: $path could not be read: cell pg_sleeptie_1: $reason"
+    }
 }
 
 # Figures
