@@ -57,6 +57,14 @@ proc frame::check_stack {nmos_width pmos_width header_width} {
     return $total
 }
 
+# Lowest y of the two stacked mcons that reach the VPWR rail, which is
+# widened upward to hold them.
+proc frame::stack_bottom {} {
+    variable height
+    variable rail
+    return [expr {$height / 2.0 - $rail / 2.0 + [relaxed::value m1.4]}]
+}
+
 proc frame::sites {width} {
     variable site
     return [expr {int(round($width / $site))}]

@@ -60,8 +60,7 @@ proc tie::draw {name body} {
         $frame::nwell_bottom + [relaxed::value difftap.8], [lindex $hold_li 3] + $spacing - $tap::end + $around)}]
     set ntap_bottom [expr {max($ntap_bottom, [lindex $frame::tie_nsdm 0] + $frame::implant_around)}]
     lassign [tap::draw ntap [expr {$source_x - $half - [relaxed::value licon.5a]}] $ntap_bottom y] - ntap_li
-    set rail_bottom [expr {$frame::height / 2.0 - $frame::rail / 2.0}]
-    via::stack mcon [expr {$source_x - $half}] [expr {$rail_bottom + [relaxed::value m1.4]}] 2 y
+    via::stack mcon [expr {$source_x - $half}] [frame::stack_bottom] 2 y
     shape::paint li [expr {$source_x - $half}] [lindex $ntap_li 1] [expr {$source_x + $half}] $pmos_top
 
     # Output gate contact in the SLEEP band, joined to the output's track

@@ -51,9 +51,8 @@ proc header::draw {name configuration width pitch} {
     set cut_top [expr {[lindex $offsets end] + $cut}]
 
     # VPWR source column down to the widened rail
-    set rail_bottom [expr {$frame::height / 2.0 - $frame::rail / 2.0}]
     set around [relaxed::value m1.4]
-    set stack_bottom [expr {$rail_bottom + $around}]
+    set stack_bottom [frame::stack_bottom]
     via::stack mcon [expr {$source - $cut / 2.0}] $stack_bottom 2 y
     set source_top [expr {$cut_top + $fet::li_around}]
     shape::paint li [expr {$source - $cut / 2.0}] $stack_bottom [expr {$source + $cut / 2.0}] $source_top

@@ -166,7 +166,7 @@ test char_energy_by_hand {
     set value [results::energy 1.8 10e-15 1e-9 2e-9 0 0.5e-9 2e-9 2e-15]
     set hand [expr {1.8 * (10e-15 - 3.5e-18) - 2e-15 * 3.24}]
     if {abs($value - $hand) > 1e-24} {
-        error "energy $value, by hand $hand"
+        error "energy $value, calculated $hand"
     }
 }
 

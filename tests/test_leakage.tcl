@@ -178,7 +178,7 @@ proc leakage_test::within_factor {measured expected factor what} {
     }
     set ratio [expr {double($measured) / $expected}]
     if {$ratio >= $factor || $ratio <= 1.0 / $factor} {
-        error "$what: [format %.4g $measured] against [format %.4g $expected] by hand, [format %.3g $ratio] times, outside a factor of $factor"
+        error "$what: [format %.4g $measured] against [format %.4g $expected] calculated, [format %.3g $ratio] times, outside a factor of $factor"
     }
     return $ratio
 }
@@ -443,9 +443,9 @@ proc leakage_test::header_currents {folder models header vdd temp options states
 }
 
 # Sleep current of each sleeping state of pg_nand2_1_s1 at tt, simulated by
-# the harness and by hand, with its parts. Run once. The header's current
+# the harness and summed from its parts. Run once. The header's current
 # already holds its own VVDD junction, so only the other pFETs' VVDD
-# diffusions are summed by hand.
+# diffusions are added to it.
 proc leakage_test::hand {} {
     variable hand
     if {[info exists hand]} {
@@ -473,7 +473,7 @@ proc leakage_test::hand {} {
     set currents [header_currents $folder [file join $folder harness models.spice] $header \
         $vdd $temp $options $states]
     set hand [dict create]
-    set lines [list "# Sleep current of $cell at tt by hand, written by tests/test_leakage.tcl"]
+    set lines [list "# Sleep current of $cell at tt summed from its parts, written by tests/test_leakage.tcl"]
     foreach {key parameters} $bins {
         lappend lines "# [lindex $key 0] W [lindex $key 1] L [lindex $key 2]: $parameters"
     }
@@ -838,7 +838,7 @@ proc leakage_test::with_gidl {} {
     set read [gidl_currents $folder [file join $harness models.spice] [dict get $corner vdd] \
         [dict get $corner temp] $options $records]
     set with_gidl [dict create]
-    set lines [list "# Sleep current of $cell at tt by hand with GIDL, written by tests/test_leakage.tcl" \
+    set lines [list "# Sleep current of $cell at tt summed from its parts with GIDL, written by tests/test_leakage.tcl" \
         "# state device bin igidl igisl ibd ibs body"]
     dict for {state record} $records {
         dict set record gidl 0.0
