@@ -2,14 +2,14 @@
 
 PDK ?= sky130A
 ROOT := $(CURDIR)
-CELLS := pg_nand2_1
+CELLS := pg_nand2_1 pg_nor2_1 pg_aoi21_1 pg_oai21_1
 TIES := pg_sleeptie_1
 CONFIGURATIONS := s0 s1 s2
 VARIANTS := $(foreach cell,$(CELLS),$(foreach configuration,$(CONFIGURATIONS),$(cell)_$(configuration)))
 ROW_CELLS := $(VARIANTS) $(TIES)
 MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
-LAYOUT_SOURCES := rules/relaxed.tcl $(wildcard pcells/*.tcl) assembly/build.tcl assembly/describe.tcl \
+LAYOUT_SOURCES := rules/relaxed.tcl $(wildcard pcells/*.tcl) assembly/build.tcl assembly/describe.tcl char/logic.tcl \
 	assembly/frame.tcl assembly/place.tcl assembly/wire.tcl assembly/label.tcl assembly/tie.tcl
 CORNERS := tt ss
 LIBRARY_tt := vuvia__tt_025C_1v80

@@ -29,8 +29,8 @@ proc build::cell {root name configuration} {
     load $full
     set placed [place::logic $full $body]
     set width [dict get $placed width]
-    set top [header::draw $full $configuration $width [dict get $placed pitch]]
-    set pins [wire::logic $name $placed $top]
+    set top [header::draw $full $configuration {*}[place::header $name $placed]]
+    set pins [dict get [wire::logic $name $placed $top] pins]
     dict set pins SLEEP [dict get $top sleep]
     frame::draw $width
     label::cell [dict get $body inputs] $pins $width

@@ -1,10 +1,13 @@
 # Cell descriptions and the check that the assembly runs before it draws.
 # A row lists diffusion nets and gates in turn: {net gate net gate net}.
 
+source [file join [file dirname [file normalize [info script]]] .. char logic.tcl]
+
 namespace eval describe {
     variable cells {}
     variable kinds {}
     variable keys {function inputs twin pmos nmos rows}
+    variable optional_keys {pitches}
     variable tie_keys {output twin pmos nmos}
     variable device_keys {d g s w}
 }
@@ -21,13 +24,13 @@ proc describe::fail {name args} {
     error "cell $name: [join $args {, }]"
 }
 
-proc describe::keys {name body keys} {
+proc describe::keys {name body keys {optional {}}} {
     if {[catch {dict size $body}]} {
         fail $name "the description is not a list of keys and values"
     }
     foreach key [dict keys $body] {
-        if {$key ni $keys} {
-            fail $name "unknown key '$key'; the keys are [join $keys {, }]"
+        if {$key ni $keys && $key ni $optional} {
+            fail $name "unknown key '$key'; the keys are [join [concat $keys $optional] {, }]"
         }
     }
     foreach key $keys {
@@ -41,7 +44,8 @@ proc describe::add {name body} {
     variable cells
     variable kinds
     variable keys
-    describe::keys $name $body $keys
+    variable optional_keys
+    describe::keys $name $body $keys $optional_keys
     dict set cells $name $body
     dict set kinds $name gate
 }
@@ -207,5 +211,68 @@ proc describe::check {name body} {
             fail $name "input $input drives no gate"
         }
     }
+    if {[dict exists $body pitches]} {
+        set pitches [dict get $body pitches]
+        if {[llength $pitches] != [llength $upper]} {
+            fail $name "pitches gives [llength $pitches] pitches for [llength $upper] gates"
+        }
+        foreach pitch $pitches {
+            if {![string is double -strict $pitch] || $pitch <= 0} {
+                fail $name "the pitch '$pitch' is not a length"
+            }
+        }
+    }
+    networks $name $body
     return $body
+}
+
+# Nets joined through the devices of one kind that conduct in a state:
+# nMOS whose gate is high, pMOS whose gate is low.
+proc describe::conducts {devices on state from to} {
+    set reached [list $from]
+    set grown 1
+    while {$grown} {
+        set grown 0
+        dict for {device terminals} $devices {
+            if {[dict get $state [dict get $terminals g]] != $on} {
+                continue
+            }
+            set ends [list [dict get $terminals d] [dict get $terminals s]]
+            foreach {here there} [concat $ends [lreverse $ends]] {
+                if {$here in $reached && $there ni $reached} {
+                    lappend reached $there
+                    set grown 1
+                }
+            }
+        }
+    }
+    return [expr {$to in $reached}]
+}
+
+# The pull-up must join VVDD to Y exactly where the function is 1, and
+# the pull-down Y to VGND exactly where it is 0.
+proc describe::networks {name body} {
+    set function [dict get $body function]
+    set inputs [dict get $body inputs]
+    foreach kind {pmos nmos} {
+        dict for {device terminals} [dict get $body $kind] {
+            if {[dict get $terminals g] ni $inputs} {
+                fail $name "device $device has gate [dict get $terminals g], which is no input"
+            }
+        }
+    }
+    foreach state [logic::states $inputs] {
+        if {[catch {logic::value $function $state} value]} {
+            fail $name $value
+        }
+        set up [conducts [dict get $body pmos] 0 $state VVDD Y]
+        set down [conducts [dict get $body nmos] 1 $state Y VGND]
+        set where [join [lmap {pin level} $state {string cat $pin=$level}] { }]
+        if {$up != $value} {
+            fail $name "with $where the pmos devices [expr {$up ? {join} : {do not join}}] VVDD to Y, but the function is $value"
+        }
+        if {$down == $value} {
+            fail $name "with $where the nmos devices [expr {$down ? {join} : {do not join}}] Y to VGND, but the function is $value"
+        }
+    }
 }

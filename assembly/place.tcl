@@ -1,12 +1,14 @@
-# Placement of the logic rows at the contacted pitch, centred in the cell.
+# Placement of the logic rows, centred in the cell.
 
 namespace eval place {
     variable least_sites 4
     # Licon, gate and licon.11 on each side. Where a gate has gates on both
     # sides its contact pad sits between two gate lines, and at 0.46 the
-    # pad comes 0.24 from them, under our poly.2; such cells take 0.48.
+    # pad comes 0.24 from them, under our poly.2; such cells take 0.48
+    # unless their description gives its own pitches.
     variable pitch 0.46
     variable inner_pitch 0.48
+    variable header_pitch 0.46
 }
 
 # A net that stands in one inner column of one row only joins two devices
@@ -26,27 +28,41 @@ proc place::contacted {row others} {
     return $columns
 }
 
-proc place::row_width {name kind devices} {
-    set widths [lsort -unique -real [lmap {device terminals} $devices {dict get $terminals w}]]
-    if {[llength $widths] != 1} {
-        error "cell $name: row $kind: the devices differ in width ([join $widths {, }]); one row takes one width"
-    }
-    return [lindex $widths 0]
-}
-
-proc place::pitch {fingers} {
+proc place::pitches {body fingers} {
     variable pitch
     variable inner_pitch
-    if {$fingers > 2} {
-        return $inner_pitch
+    if {[dict exists $body pitches]} {
+        return [dict get $body pitches]
     }
-    return $pitch
+    return [lrepeat $fingers [expr {$fingers > 2 ? $inner_pitch : $pitch}]]
 }
 
-proc place::width {fingers pitch} {
+# Width of the device in each gate column of a row, as describe::check
+# matched them.
+proc place::finger_widths {row devices} {
+    set widths {}
+    set placed {}
+    for {set column 1} {$column < [llength $row]} {incr column 2} {
+        set ends [lsort [list [lindex $row [expr {$column - 1}]] [lindex $row [expr {$column + 1}]]]]
+        dict for {device terminals} $devices {
+            if {$device ni $placed && [dict get $terminals g] eq [lindex $row $column]
+                    && [lsort [list [dict get $terminals d] [dict get $terminals s]]] eq $ends} {
+                lappend placed $device
+                lappend widths [dict get $terminals w]
+                break
+            }
+        }
+    }
+    return $widths
+}
+
+proc place::span {pitches} {
+    return [expr {2 * ([relaxed::value licon.5a] + $fet::cut / 2.0) + [tcl::mathop::+ {*}$pitches]}]
+}
+
+proc place::width {pitches} {
     variable least_sites
-    set diffusion [fet::diffusion_width $fingers $pitch]
-    set sites [expr {int(ceil(($diffusion + 2 * $frame::edge_ndiff) / $frame::site - 1e-6))}]
+    set sites [expr {int(ceil(([span $pitches] + 2 * $frame::edge_ndiff) / $frame::site - 1e-6))}]
     return [expr {max($sites, $least_sites) * $frame::site}]
 }
 
@@ -56,18 +72,65 @@ proc place::logic {name body} {
     set upper [dict get $rows pmos]
     set lower [dict get $rows nmos]
     set fingers [expr {([llength $upper] - 1) / 2}]
-    set nmos_width [row_width $name nmos [dict get $body nmos]]
-    set pmos_width [row_width $name pmos [dict get $body pmos]]
-    frame::check_stack $nmos_width $pmos_width $header::width
-    set pitch [pitch $fingers]
-    set width [width $fingers $pitch]
-    set left [shape::snap [expr {($width - [fet::diffusion_width $fingers $pitch]) / 2.0}]]
-    set nmos [fet::draw nfet_01v8 ${name}_nmos $left $frame::ndiff_bottom $nmos_width $fingers \
-        [contacted $lower $upper] $pitch]
-    set pmos [fet::draw pfet_01v8 ${name}_pmos $left $frame::pdiff_bottom $pmos_width $fingers \
-        [contacted $upper $lower] $pitch]
-    foreach gate [dict get $nmos gates] {
+    set nmos_widths [finger_widths $lower [dict get $body nmos]]
+    set pmos_widths [finger_widths $upper [dict get $body pmos]]
+    frame::check_stack [tcl::mathfunc::max {*}$nmos_widths] [tcl::mathfunc::max {*}$pmos_widths] $header::width
+    set pitches [pitches $body $fingers]
+    set width [width $pitches]
+    set x [expr {[shape::snap [expr {($width - [span $pitches]) / 2.0}]] + [relaxed::value licon.5a] + $fet::cut / 2.0}]
+    set columns [list $x]
+    foreach pitch $pitches {
+        set x [shape::snap [expr {$x + $pitch}]]
+        lappend columns $x
+    }
+    set gates {}
+    for {set index 0} {$index < $fingers} {incr index} {
+        set middle [expr {([lindex $columns $index] + [lindex $columns [expr {$index + 1}]]) / 2.0}]
+        lappend gates [shape::snap [expr {$middle - $fet::length / 2.0}]]
+    }
+    set nmos [fet::row nfet_01v8 ${name}_nmos $columns $gates $nmos_widths $frame::ndiff_bottom \
+        [contacted $lower $upper]]
+    set pmos [fet::row pfet_01v8 ${name}_pmos $columns $gates $pmos_widths $frame::pdiff_bottom \
+        [contacted $upper $lower]]
+    foreach gate $gates {
         shape::paint poly $gate $frame::ndiff_top [expr {$gate + $fet::length}] $frame::pdiff_bottom
     }
-    return [dict create width $width pitch $pitch nmos $nmos pmos $pmos upper $upper lower $lower]
+    return [dict create width $width columns $columns gates $gates \
+        nmos $nmos pmos $pmos upper $upper lower $lower]
+}
+
+# Left edge of the header's diffusion and its pitch, so that its drains
+# stand over the VVDD columns of the pMOS row: two VVDD columns take both
+# drains, one takes the first drain, or the second where the first would
+# put the header past the side edge.
+proc place::header {name placed} {
+    variable header_pitch
+    set upper [dict get $placed upper]
+    set columns [dict get $placed columns]
+    set width [dict get $placed width]
+    set half [expr {[relaxed::value licon.5a] + $fet::cut / 2.0}]
+    set vvdd [lmap column [wire::columns_of $upper VVDD] {lindex $columns $column}]
+    switch [llength $vvdd] {
+        1 {
+            set pitch $header_pitch
+            set left [expr {[lindex $vvdd 0] - $half}]
+            if {$left + 2 * $pitch + 2 * $half > $width - $frame::edge_ndiff + 1e-6} {
+                set left [expr {$left - 2 * $pitch}]
+            }
+        }
+        2 {
+            set pitch [expr {([lindex $vvdd 1] - [lindex $vvdd 0]) / 2.0}]
+            if {$pitch < $header_pitch - 1e-6} {
+                error "cell $name: the VVDD columns are [format %.3f [expr {2 * $pitch}]] um apart; the header drains stand at least [expr {2 * $header_pitch}] um apart"
+            }
+            set left [expr {[lindex $vvdd 0] - $half}]
+        }
+        default {
+            error "cell $name: the pMOS row has [llength $vvdd] VVDD columns; the header joins one or two"
+        }
+    }
+    if {$left < $frame::edge_ndiff - 1e-6 || $left + 2 * $pitch + 2 * $half > $width - $frame::edge_ndiff + 1e-6} {
+        error "cell $name: the header over the VVDD columns would reach past [format %.3f $frame::edge_ndiff] um from a side edge"
+    }
+    return [list [shape::snap $left] [shape::snap $pitch]]
 }

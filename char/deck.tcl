@@ -13,9 +13,11 @@ namespace eval deck {
     # Halving it moves the middle delay by under 0.5 ps (test char_step_halved).
     variable step_share 0.01
     variable step_resistance 20e3
-    # Each edge gets this long to settle: 0.3 ns, 2 ramps and 150 kOhm times
+    # Each edge gets this long to settle: 0.6 ns, 2 ramps and 150 kOhm times
     # the load. The harness refuses a record whose output has not settled.
-    variable settle_base 0.3e-9
+    # At 0.3 ns the output of pg_oai21_1_s1 at ss, rising through the header
+    # and two pull-ups in series, stood 8 % short of VPWR at the least load.
+    variable settle_base 0.6e-9
     variable settle_resistance 150e3
     variable start 0.1e-9
     variable wake_base 1e-9

@@ -142,3 +142,115 @@ proc fet::poly_contact {x y count left right} {
     shape::fill li $li
     return [list $poly $li]
 }
+
+# A row of single-finger devices at the columns' x centres, each gate
+# between two columns and each finger with its own width. Each finger
+# comes from gencell; the diffusion between a gate and its columns is
+# painted at the narrower width of the two fingers that share a column, so
+# a wider finger keeps its full width only poly.7 past its gate.
+# Returns a dict: columns, gates, widths (of the columns), cuts.
+proc fet::row {device name columns gates widths y contacted} {
+    variable devices
+    variable cut
+    variable length
+    if {![dict exists $devices $device]} {
+        error "fet: $name uses $device, which is not one of [dict keys $devices]"
+    }
+    set kind [dict get $devices $device]
+    set diffusion [dict get $kind diffusion]
+    set contact [dict get $kind contact]
+    set enclosure [relaxed::value licon.5a]
+    set extension [relaxed::value poly.7]
+    set half [expr {$cut / 2.0 + $enclosure}]
+    set fingers [llength $gates]
+
+    # Width of each column: the narrower finger beside it
+    set column_widths {}
+    for {set column 0} {$column <= $fingers} {incr column} {
+        set beside {}
+        if {$column > 0} {
+            lappend beside [lindex $widths [expr {$column - 1}]]
+        }
+        if {$column < $fingers} {
+            lappend beside [lindex $widths $column]
+        }
+        lappend column_widths [tcl::mathfunc::min {*}$beside]
+    }
+    foreach finger_width $widths index [lsearch -all $widths *] {
+        check_width $device ${name}_$index $finger_width {}
+    }
+    for {set column 0} {$column <= $fingers} {incr column} {
+        if {$column in $contacted && [lindex $column_widths $column] < [least_width] - 1e-6} {
+            error "fet: $name column $column is [format %.2f [lindex $column_widths $column]] um wide; a contacted column needs at least [format %.2f [least_width]] um for two licons"
+        }
+    }
+
+    # Gaps: licon.11 beside contacted columns, poly.4 at a width step
+    for {set index 0} {$index < $fingers} {incr index} {
+        set gate [lindex $gates $index]
+        foreach column [list $index [expr {$index + 1}]] side {left right} {
+            set x [lindex $columns $column]
+            set gap [expr {$side eq "left" ? $gate - $x - $cut / 2.0 : $x - $cut / 2.0 - $gate - $length}]
+            if {$column in $contacted && $gap < [relaxed::value licon.11] - 1e-6} {
+                error "fet: $name gate $index is [format %.3f $gap] um from the licons of column $column, under licon.11"
+            }
+        }
+        if {$index > 0} {
+            set before [lindex $widths [expr {$index - 1}]]
+            set width [lindex $widths $index]
+            if {$before != $width} {
+                set space [expr {$gate - [lindex $gates [expr {$index - 1}]] - $length - $extension}]
+                if {$space < [relaxed::value poly.4] - 1e-6} {
+                    error "fet: $name steps from W $before to W $width between gates [expr {$index - 1}] and $index, [format %.3f $space] um from the narrower gate, under poly.4"
+                }
+            }
+        }
+    }
+
+    # Fingers from gencell
+    foreach gate $gates width $widths index [lsearch -all $gates *] {
+        box 0 0 0 0
+        magic::gencell [dict get $kind generator] ${name}_$index \
+            w $width l $length nf 1 m 1 guard 0 topc 0 botc 0 \
+            viasrc 0 viadrn 0 viagate 0 min_effl 0 min_allc 0 \
+            dev_sub_type {} \
+            gate_to_diffcont [expr {$extension - $half}] \
+            diff_surround $enclosure \
+            gate_extension [relaxed::value poly.8] \
+            diff_extension $extension
+        select cell ${name}_$index
+        move to [shape::um [expr {$gate - $extension}]] [shape::um [expr {$y - [relaxed::value poly.8]}]]
+        select clear
+        flatten -doinplace ${name}_$index
+        set left [expr {$gate - $extension}]
+        set right [expr {$gate + $length + $extension}]
+        shape::erase $contact $left $y $right [expr {$y + $width}]
+        shape::erase li $left [expr {$y - 0.1}] $right [expr {$y + $width + 0.1}]
+        shape::paint $diffusion $left $y $gate [expr {$y + $width}]
+        shape::paint $diffusion [expr {$gate + $length}] $y $right [expr {$y + $width}]
+    }
+
+    # Diffusion from each gate to its columns
+    foreach gate $gates index [lsearch -all $gates *] {
+        set x1 [expr {[lindex $columns $index] - $half}]
+        set x2 [expr {[lindex $columns [expr {$index + 1}]] + $half}]
+        shape::paint $diffusion $x1 $y $gate [expr {$y + [lindex $column_widths $index]}]
+        shape::paint $diffusion [expr {$gate + $length}] $y $x2 [expr {$y + [lindex $column_widths [expr {$index + 1}]]}]
+    }
+
+    # Own cuts
+    set cuts {}
+    foreach column $contacted {
+        set x [lindex $columns $column]
+        set top [expr {$y + [lindex $column_widths $column]}]
+        set offsets [cut_offsets [expr {$y + $enclosure}] [expr {$top - $enclosure}]]
+        set x1 [expr {$x - $cut / 2.0}]
+        set x2 [expr {$x + $cut / 2.0}]
+        foreach offset $offsets {
+            shape::paint $contact $x1 $offset $x2 [expr {$offset + $cut}]
+        }
+        shape::paint li $x1 [lindex $offsets 0] $x2 [expr {[lindex $offsets end] + $cut}]
+        dict set cuts $column $offsets
+    }
+    return [dict create columns $columns gates $gates widths $column_widths cuts $cuts]
+}

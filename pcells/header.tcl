@@ -27,13 +27,12 @@ proc header::site {configuration name} {
     return [dict get $sites $configuration $name]
 }
 
-# Draw the block centred in a cell of the given width, at the logic's pitch.
+# Draw the block with its diffusion from left at the given pitch.
 # Returns a dict: drains (x of D1 and D2), source (x), vvdd_top (y of the
 # top of the li1 bar joining the drains), sleep (li1 box of the SLEEP pin).
-proc header::draw {name configuration width pitch} {
+proc header::draw {name configuration left pitch} {
     variable fingers
     set cut $fet::cut
-    set left [shape::snap [expr {($width - [fet::diffusion_width $fingers $pitch]) / 2.0}]]
     set contacted [list 1]
     if {[site $configuration D1]} {
         lappend contacted 0
@@ -66,10 +65,15 @@ proc header::draw {name configuration width pitch} {
         via::cuts mcon [expr {$drain1 - $cut / 2.0}] $stack_bottom 2 y
     }
 
-    # VVDD bar joining both drain columns above the source column
+    # VVDD bar joining both drain columns above the source column, and the
+    # drain columns up to it in every configuration
     set bar_bottom [expr {$source_top + [relaxed::value li.3]}]
     set bar_top [expr {$bar_bottom + $cut}]
     shape::paint li [expr {$drain1 - $cut / 2.0}] $bar_bottom [expr {$drain2 + $cut / 2.0}] $bar_top
+    set drain_bottom [expr {[lindex $offsets 0] - $fet::li_around}]
+    foreach drain [list $drain1 $drain2] {
+        shape::paint li [expr {$drain - $cut / 2.0}] $drain_bottom [expr {$drain + $cut / 2.0}] $bar_top
+    }
 
     # SLEEP: both gates joined in poly above the bar, two licons
     set spacing [relaxed::value licon.2]
