@@ -254,10 +254,13 @@ proc describe::conducts {devices on state from to} {
 proc describe::networks {name body} {
     set function [dict get $body function]
     set inputs [dict get $body inputs]
-    foreach kind {pmos nmos} {
+    foreach kind {pmos nmos} other_rail {VGND VVDD} {
         dict for {device terminals} [dict get $body $kind] {
             if {[dict get $terminals g] ni $inputs} {
                 fail $name "device $device has gate [dict get $terminals g], which is no input"
+            }
+            if {$other_rail in [list [dict get $terminals d] [dict get $terminals s]]} {
+                fail $name "the $kind device $device reaches $other_rail, the other network's rail"
             }
         }
     }

@@ -66,6 +66,21 @@ proc place::width {pitches} {
     return [expr {max($sites, $least_sites) * $frame::site}]
 }
 
+# Column centres and gate edges from the left edge of the diffusion.
+proc place::positions {left pitches} {
+    set x [expr {$left + [relaxed::value licon.5a] + $fet::cut / 2.0}]
+    set columns [list $x]
+    foreach pitch $pitches {
+        set x [shape::snap [expr {$x + $pitch}]]
+        lappend columns $x
+    }
+    set gates {}
+    foreach a [lrange $columns 0 end-1] b [lrange $columns 1 end] {
+        lappend gates [shape::snap [expr {($a + $b) / 2.0 - $fet::length / 2.0}]]
+    }
+    return [list $columns $gates]
+}
+
 # Draw both rows and the poly that joins each gate across the band.
 proc place::logic {name body} {
     set rows [dict get $body rows]
@@ -77,21 +92,31 @@ proc place::logic {name body} {
     frame::check_stack [tcl::mathfunc::max {*}$nmos_widths] [tcl::mathfunc::max {*}$pmos_widths] $header::width
     set pitches [pitches $body $fingers]
     set width [width $pitches]
-    set x [expr {[shape::snap [expr {($width - [span $pitches]) / 2.0}]] + [relaxed::value licon.5a] + $fet::cut / 2.0}]
-    set columns [list $x]
-    foreach pitch $pitches {
-        set x [shape::snap [expr {$x + $pitch}]]
-        lappend columns $x
+    set lower_contacted [contacted $lower $upper]
+    set upper_contacted [contacted $upper $lower]
+
+    # Centred where the gate contacts fit, else as near the middle as they
+    # do; wire::logic names the failure where they fit nowhere.
+    set sketch [dict create width $width upper $upper lower $lower nmos {cuts {}} pmos {cuts {}}]
+    foreach column $lower_contacted {
+        dict set sketch nmos cuts $column {}
     }
-    set gates {}
-    for {set index 0} {$index < $fingers} {incr index} {
-        set middle [expr {([lindex $columns $index] + [lindex $columns [expr {$index + 1}]]) / 2.0}]
-        lappend gates [shape::snap [expr {$middle - $fet::length / 2.0}]]
+    foreach column $upper_contacted {
+        dict set sketch pmos cuts $column {}
     }
-    set nmos [fet::row nfet_01v8 ${name}_nmos $columns $gates $nmos_widths $frame::ndiff_bottom \
-        [contacted $lower $upper]]
-    set pmos [fet::row pfet_01v8 ${name}_pmos $columns $gates $pmos_widths $frame::pdiff_bottom \
-        [contacted $upper $lower]]
+    set centred [shape::snap [expr {($width - [span $pitches]) / 2.0}]]
+    set shifts {0}
+    for {set step 1} {$step * 0.005 <= $centred - $frame::edge_ndiff + 1e-6} {incr step} {
+        lappend shifts [expr {$step * 0.005}] [expr {-$step * 0.005}]
+    }
+    foreach shift [concat $shifts 0] {
+        lassign [positions [shape::snap [expr {$centred + $shift}]] $pitches] columns gates
+        if {[llength [wire::arrange [dict replace $sketch columns $columns gates $gates]]]} {
+            break
+        }
+    }
+    set nmos [fet::row nfet_01v8 ${name}_nmos $columns $gates $nmos_widths $frame::ndiff_bottom $lower_contacted]
+    set pmos [fet::row pfet_01v8 ${name}_pmos $columns $gates $pmos_widths $frame::pdiff_bottom $upper_contacted]
     foreach gate $gates {
         shape::paint poly $gate $frame::ndiff_top [expr {$gate + $fet::length}] $frame::pdiff_bottom
     }
@@ -122,6 +147,10 @@ proc place::header {name placed} {
             set pitch [expr {([lindex $vvdd 1] - [lindex $vvdd 0]) / 2.0}]
             if {$pitch < $header_pitch - 1e-6} {
                 error "cell $name: the VVDD columns are [format %.3f [expr {2 * $pitch}]] um apart; the header drains stand at least [expr {2 * $header_pitch}] um apart"
+            }
+            # gencell centres each header gate in its pitch
+            if {abs($pitch * 100 - round($pitch * 100)) > 1e-6} {
+                error "cell $name: the VVDD columns are [format %.3f [expr {2 * $pitch}]] um apart, which puts the header gates off the 5 nm grid"
             }
             set left [expr {[lindex $vvdd 0] - $half}]
         }

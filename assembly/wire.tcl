@@ -6,6 +6,11 @@ namespace eval wire {
     # Two contacted nMOS columns closer than this cannot both carry li1 around
     # the same licon on both sides (li.5) and keep li.3 between them (R18).
     variable close 0.53
+    # Magic writes NPC 0.1 around a poly licon, and hd's NPC reaches its
+    # side edges, so a poly licon keeps the kit's npc.2 (0.27) and that 0.1
+    # from our side edges. The first aoi21 with B1's contact 0.24 from the
+    # edge failed abutment with npc.2.
+    variable npc_edge 0.37
 }
 
 proc wire::band_cut_bottom {} {
@@ -126,7 +131,7 @@ proc wire::plan {placed} {
             lappend trunks $found
         } else {
             lassign [lindex [lsort -integer -index 0 $pairs] 0] - p q
-            lappend crossings [list $net $p $q]
+            lappend crossings [list $net $p $q [x $placed $p]]
         }
     }
     return [dict create trunks $trunks crossings $crossings bridges $bridges]
@@ -189,13 +194,22 @@ proc wire::rising {placed plan raised} {
     return $tops
 }
 
-# li1 that the band's gate contacts must keep clear of: {x1 x2 top}, with
-# top the highest y of a rise that ends in the band, or "band" for a trunk
-# that crosses it.
-proc wire::band_obstacles {placed plan tops} {
+# What the band's gate contacts must keep clear of: {x1 x2 top}, with top
+# the highest y of li1 that rises into the band, "band" for an li1 trunk
+# that crosses it, or "metal" for met1 that crosses it or reaches into it.
+proc wire::band_obstacles {placed plan tops {raised {}}} {
     set half [expr {$fet::cut / 2.0}]
+    set around [expr {[relaxed::value m1.4] + [via::kind mcon tile] / 2.0}]
     set levels [levels]
     set obstacles {}
+    foreach crossing [dict get $plan crossings] {
+        lassign $crossing net p q lane
+        lappend obstacles [list [expr {$lane - $around}] [expr {$lane + $around}] metal]
+    }
+    foreach column $raised {
+        set x [x $placed $column]
+        lappend obstacles [list [expr {$x - $around}] [expr {$x + $around}] metal]
+    }
     foreach trunk [dict get $plan trunks] {
         lassign $trunk net kind p q
         set x [x $placed [expr {$kind eq "down" ? $p : $q}]]
@@ -210,19 +224,24 @@ proc wire::band_obstacles {placed plan tops} {
     return $obstacles
 }
 
-# A gate contact: cut at x, style across (poly licon.8a past the cut to
-# left and right) or along (licon.8a above and below). Returns its poly
-# and li1 spans in x.
-proc wire::pad_shape {x style gate} {
-    set cut $fet::cut
+# A gate contact: count licons in a row from x, style across (poly
+# licon.8a past the end cuts to left and right) or along (licon.8a above
+# and below). Returns its poly and li1 spans in x.
+proc wire::pad_shape {x style gate {count 1}} {
+    set end [expr {$x + [span $count]}]
     if {$style eq "across"} {
         set past [relaxed::value licon.8a]
     } else {
         set past [relaxed::value licon.8]
     }
-    set poly [list [expr {min($gate, $x - $past)}] [expr {max($gate + $fet::length, $x + $cut + $past)}]]
-    set li [list [expr {$x - $fet::li_around}] [expr {$x + $cut + $fet::li_around}]]
+    set poly [list [expr {min($gate, $x - $past)}] [expr {max($gate + $fet::length, $end + $past)}]]
+    set li [list [expr {$x - $fet::li_around}] [expr {$end + $fet::li_around}]]
     return [list $poly $li]
+}
+
+# Width of count licons in a row at our spacing
+proc wire::span {count} {
+    return [expr {$count * $fet::cut + ($count - 1) * [relaxed::value licon.2]}]
 }
 
 proc wire::apart {a b} {
@@ -232,9 +251,10 @@ proc wire::apart {a b} {
 }
 
 # Whether a contact fits beside the contacts placed so far.
-proc wire::pad_fits {x style index gates obstacles placed width} {
+proc wire::pad_fits {x style index gates obstacles placed width {count 1}} {
+    variable npc_edge
     set gate [lindex $gates $index]
-    lassign [pad_shape $x $style $gate] poly li
+    lassign [pad_shape $x $style $gate $count] poly li
     set poly_space [relaxed::value poly.2]
     set li_space [relaxed::value li.3]
     set pad_bottom [band_cut_bottom]
@@ -242,6 +262,9 @@ proc wire::pad_fits {x style index gates obstacles placed width} {
         return 0
     }
     if {[lindex $li 0] < $li_space / 2.0 - 1e-6 || [lindex $li 1] > $width - $li_space / 2.0 + 1e-6} {
+        return 0
+    }
+    if {$x < $npc_edge - 1e-6 || $x + [span $count] > $width - $npc_edge + 1e-6} {
         return 0
     }
     foreach other $gates position [lsearch -all $gates *] {
@@ -253,14 +276,28 @@ proc wire::pad_fits {x style index gates obstacles placed width} {
         if {$other == $index} {
             continue
         }
-        lassign $pad other_x other_style
-        lassign [pad_shape $other_x $other_style [lindex $gates $other]] other_poly other_li
+        lassign [concat $pad 1] other_x other_style other_count
+        lassign [pad_shape $other_x $other_style [lindex $gates $other] $other_count] other_poly other_li
         if {[apart $poly $other_poly] < $poly_space - 1e-6 || [apart $li $other_li] < $li_space - 1e-6} {
+            return 0
+        }
+    }
+    # A router reaches the contact through an mcon anywhere on its li1, so
+    # met1 of the via there keeps the kit's m1.2 from met1 in the band. The
+    # first block, which allowed one place at one end, failed global routing
+    # with no access point on B1 of pg_aoi21_1.
+    set access [list [expr {[lindex $li 0] - [relaxed::value m1.4]}] [expr {[lindex $li 1] + [relaxed::value m1.4]}]]
+    foreach obstacle $obstacles {
+        lassign $obstacle x1 x2 top
+        if {$top eq "metal" && [apart $access [list $x1 $x2]] < [relaxed::kit m1.2] - 1e-6} {
             return 0
         }
     }
     foreach obstacle $obstacles {
         lassign $obstacle x1 x2 top
+        if {$top eq "metal"} {
+            continue
+        }
         if {$top eq "band"} {
             set needed $li_space
         } else {
@@ -274,10 +311,10 @@ proc wire::pad_fits {x style index gates obstacles placed width} {
     return 1
 }
 
-# Candidate cut positions of one gate's contact, on the 5 nm grid within
-# reach of the gate, nearest the gate's middle first.
-proc wire::candidates {gate} {
-    set middle [shape::snap [expr {$gate + $fet::length / 2.0 - $fet::cut / 2.0}]]
+# Candidate positions of the first cut of one gate's contact, on the 5 nm
+# grid within reach of the gate, nearest the gate's middle first.
+proc wire::candidates {gate {count 1}} {
+    set middle [shape::snap [expr {$gate + $fet::length / 2.0 - [span $count] / 2.0}]]
     set found {}
     for {set step 0} {$step <= 160} {incr step} {
         foreach sign {1 -1} {
@@ -290,18 +327,20 @@ proc wire::candidates {gate} {
     return $found
 }
 
-# Place every gate contact. A first pass from the left finds the leftmost
-# place of each, so that all fit; a second pass from the right puts each as
-# near its gate's middle as the contacts right of it and the leftmost
-# places of those left of it allow. Returns {index {x style}} or "".
-proc wire::place_pads {gates obstacles width} {
+# Place every gate contact, each with the licons that COUNTS gives it (one
+# where it gives none). A first pass from the left finds the leftmost place
+# of each, so that all fit; a second pass from the right puts each as near
+# its gate's middle as the contacts right of it and the leftmost places of
+# those left of it allow. Returns {index {x style count}} or "".
+proc wire::place_pads {gates obstacles width {counts {}}} {
     set leftmost {}
     for {set index 0} {$index < [llength $gates]} {incr index} {
+        set count [expr {[dict exists $counts $index] ? [dict get $counts $index] : 1}]
         set best {}
-        foreach x [lsort -real [candidates [lindex $gates $index]]] {
+        foreach x [lsort -real [candidates [lindex $gates $index] $count]] {
             foreach style {across along} {
-                if {[pad_fits $x $style $index $gates $obstacles $leftmost $width]} {
-                    set best [list $x $style]
+                if {[pad_fits $x $style $index $gates $obstacles $leftmost $width $count]} {
+                    set best [list $x $style $count]
                     break
                 }
             }
@@ -316,16 +355,17 @@ proc wire::place_pads {gates obstacles width} {
     }
     set pads {}
     for {set index [expr {[llength $gates] - 1}]} {$index >= 0} {incr index -1} {
+        set count [expr {[dict exists $counts $index] ? [dict get $counts $index] : 1}]
         set others [dict merge [dict remove $leftmost $index] $pads]
         set least [lindex [dict get $leftmost $index] 0]
         set best {}
-        foreach x [candidates [lindex $gates $index]] {
+        foreach x [candidates [lindex $gates $index] $count] {
             if {$x < $least - 1e-6} {
                 continue
             }
             foreach style {across along} {
-                if {[pad_fits $x $style $index $gates $obstacles $others $width]} {
-                    set best [list $x $style]
+                if {[pad_fits $x $style $index $gates $obstacles $others $width $count]} {
+                    set best [list $x $style $count]
                     break
                 }
             }
@@ -341,55 +381,76 @@ proc wire::place_pads {gates obstacles width} {
     return $pads
 }
 
-# nMOS columns: li1 around both licons where no contacted column stands
-# within the close distance, else around one licon only (the upper one of a
-# VGND column, which runs down into the rail, the lower one of a column
-# whose li1 rises), so that neighbours stagger (R18).
-proc wire::nmos_columns {name placed tops} {
+# The licons of each contacted nMOS column that li1 surrounds on both
+# sides: both where no contacted column stands within the close distance,
+# else one only (the upper one of a VGND column, which runs down into the
+# rail, the lower one of a column whose li1 rises), so that neighbours
+# stagger (R18). Returns {widened conflict}, conflict "" or its reason.
+proc wire::widenings {placed tops} {
     variable close
-    set levels [levels]
-    set half [expr {$fet::cut / 2.0}]
-    set wide [expr {$half + $fet::li_around}]
     set lower [dict get $placed lower]
     set cuts [dict get $placed nmos cuts]
     set widened {}
-    dict for {column offsets} $cuts {
-        set x [x $placed $column]
+    dict for {column -} $cuts {
         set net [lindex $lower [expr {2 * $column}]]
-        set bottom [expr {$net eq "VGND" ? 0 : [dict get $levels nmos_bottom]}]
         set crowded 0
         dict for {other -} $cuts {
-            if {$other != $column && abs([x $placed $other] - $x) < $close - 1e-6} {
+            if {$other != $column && abs([x $placed $other] - [x $placed $column]) < $close - 1e-6} {
                 set crowded 1
             }
         }
-        set rises [dict exists $tops $column]
-        set low [lindex $offsets 0]
-        set high [lindex $offsets end]
-        if {!$crowded || (!$rises && $net ne "VGND")} {
-            shape::paint li [expr {$x - $wide}] $bottom [expr {$x + $wide}] [dict get $levels nmos_top]
+        if {!$crowded || (![dict exists $tops $column] && $net ne "VGND")} {
             dict set widened $column {low high}
         } elseif {$net eq "VGND"} {
-            shape::paint li [expr {$x - $half}] $bottom [expr {$x + $half}] [expr {$high + $fet::cut}]
-            shape::paint li [expr {$x - $wide}] $high [expr {$x + $wide}] [expr {$high + $fet::cut}]
             dict set widened $column high
         } else {
-            shape::paint li [expr {$x - $wide}] $bottom [expr {$x + $wide}] [expr {$low + $fet::cut}]
             dict set widened $column low
-        }
-        if {$rises} {
-            shape::paint li [expr {$x - $half}] $bottom [expr {$x + $half}] [dict get $tops $column]
         }
     }
     dict for {column sides} $widened {
         dict for {other other_sides} $widened {
-            if {$other > $column && abs([x $placed $other] - [x $placed $column]) < $close - 1e-6} {
+            set apart [expr {abs([x $placed $other] - [x $placed $column])}]
+            if {$other > $column && $apart < $close - 1e-6} {
                 foreach side $sides {
                     if {$side in $other_sides} {
-                        error "cell $name: nMOS columns $column and $other stand [format %.3f [expr {abs([x $placed $other] - [x $placed $column])}]] um apart and both need li1 around their $side licon, which leaves less than li.3 between them (R18)"
+                        return [list $widened "nMOS columns $column and $other stand [format %.3f $apart] um apart and both need li1 around their $side licon, which leaves less than li.3 between them (R18)"]
                     }
                 }
             }
+        }
+    }
+    return [list $widened {}]
+}
+
+proc wire::nmos_columns {name placed tops} {
+    set levels [levels]
+    set half [expr {$fet::cut / 2.0}]
+    set wide [expr {$half + $fet::li_around}]
+    set lower [dict get $placed lower]
+    lassign [widenings $placed $tops] widened conflict
+    if {$conflict ne ""} {
+        error "cell $name: $conflict"
+    }
+    dict for {column offsets} [dict get $placed nmos cuts] {
+        set x [x $placed $column]
+        set net [lindex $lower [expr {2 * $column}]]
+        set bottom [expr {$net eq "VGND" ? 0 : [dict get $levels nmos_bottom]}]
+        set low [lindex $offsets 0]
+        set high [lindex $offsets end]
+        switch [dict get $widened $column] {
+            {low high} {
+                shape::paint li [expr {$x - $wide}] $bottom [expr {$x + $wide}] [dict get $levels nmos_top]
+            }
+            high {
+                shape::paint li [expr {$x - $half}] $bottom [expr {$x + $half}] [expr {$high + $fet::cut}]
+                shape::paint li [expr {$x - $wide}] $high [expr {$x + $wide}] [expr {$high + $fet::cut}]
+            }
+            low {
+                shape::paint li [expr {$x - $wide}] $bottom [expr {$x + $wide}] [expr {$low + $fet::cut}]
+            }
+        }
+        if {[dict exists $tops $column]} {
+            shape::paint li [expr {$x - $half}] $bottom [expr {$x + $half}] [dict get $tops $column]
         }
     }
 }
@@ -447,15 +508,18 @@ proc wire::trunks {placed plan} {
     return $pins
 }
 
-# met1 bridges and crossings with their mcons; returns the pin box on the
-# landing li1 of each net that crosses in met1.
-proc wire::metal {name placed plan raised} {
+# met1 of the bridges and crossings and their mcons, before anything is
+# drawn. Returns a dict: shapes {net box ...}, cuts (mcon boxes), pins (the
+# pin box on the landing li1 of each net that crosses in met1) and
+# conflict, "" or the reason the met1 breaks m1.2.
+proc wire::metal_shapes {placed plan raised} {
     set levels [levels]
     set tile [via::kind mcon tile]
     set around [expr {[relaxed::value m1.4] + $tile / 2.0}]
     set bottom [dict get $levels metal_bottom]
     lassign [dict get $levels pmos_metal] pmos_low pmos_high
     set shapes {}
+    set cuts {}
     set pins {}
     set landed {}
     foreach bridge [dict get $plan bridges] {
@@ -465,48 +529,47 @@ proc wire::metal {name placed plan raised} {
         set x2 [expr {[tcl::mathfunc::max {*}$xs] + $around}]
         if {$kind eq "pmos"} {
             lappend shapes $net [list $x1 $pmos_low $x2 $pmos_high]
-            foreach column $columns {
-                lappend landed [list $net pmos $column]
-            }
         } else {
             lappend shapes $net [list $x1 $bottom $x2 [dict get $levels single_top]]
-            foreach column $columns {
-                lappend landed [list $net nmos $column]
-            }
+        }
+        foreach column $columns {
+            lappend landed [list $net $kind $column]
         }
     }
     foreach crossing [dict get $plan crossings] {
-        lassign $crossing net p q
+        lassign $crossing net p q lane
         set xp [x $placed $p]
         set xq [x $placed $q]
-        lappend shapes $net [list [expr {min($xp, $xq) - $around}] $bottom [expr {max($xp, $xq) + $around}] [dict get $levels single_top]]
-        lappend shapes $net [list [expr {$xp - $around}] $bottom [expr {$xp + $around}] $pmos_high]
+        lappend shapes $net [list [expr {min($lane, $xq) - $around}] $bottom [expr {max($lane, $xq) + $around}] [dict get $levels single_top]]
+        lappend shapes $net [list [expr {$lane - $around}] $bottom [expr {$lane + $around}] $pmos_high]
+        lappend shapes $net [list [expr {min($lane, $xp) - $around}] $pmos_low [expr {max($lane, $xp) + $around}] $pmos_high]
         lappend landed [list $net pmos $p] [list $net nmos $q]
     }
     foreach landing [lsort -unique $landed] {
         lassign $landing net kind column
         set x [x $placed $column]
         if {$kind eq "pmos"} {
-            set cuts [dict get $levels pmos_cuts]
+            set heights [dict get $levels pmos_cuts]
         } elseif {$column in $raised} {
-            set cuts [dict get $levels nmos_cuts]
+            set heights [dict get $levels nmos_cuts]
             lappend shapes $net [list [expr {$x - $around}] $bottom [expr {$x + $around}] [dict get $levels rise_metal_top]]
         } else {
-            set cuts [lrange [dict get $levels nmos_cuts] 0 0]
+            set heights [lrange [dict get $levels nmos_cuts] 0 0]
         }
-        foreach y $cuts {
-            shape::paint mcon [expr {$x - $tile / 2.0}] $y [expr {$x + $tile / 2.0}] [expr {$y + $tile}]
+        foreach y $heights {
+            lappend cuts [list [expr {$x - $tile / 2.0}] $y [expr {$x + $tile / 2.0}] [expr {$y + $tile}]]
         }
         if {$kind eq "nmos"} {
-            set y [lindex $cuts end]
+            set y [lindex $heights end]
             dict set pins $net [list [expr {$x - $tile / 2.0}] $y [expr {$x + $tile / 2.0}] [expr {$y + $tile}]]
         }
     }
     set space [relaxed::value m1.2]
+    set conflict {}
     foreach {net box} $shapes {
         lassign $box x1 y1 x2 y2
         if {$y1 < $bottom - 1e-6 || $y2 > [dict get $levels metal_top] + 1e-6} {
-            error "cell $name: met1 of $net reaches within m1.2 of a rail"
+            set conflict "met1 of $net reaches within m1.2 of a rail"
         }
         foreach {other other_box} $shapes {
             if {$other eq $net} {
@@ -516,33 +579,103 @@ proc wire::metal {name placed plan raised} {
             set dx [expr {max(0.0, max($u1 - $x2, $x1 - $u2))}]
             set dy [expr {max(0.0, max($v1 - $y2, $y1 - $v2))}]
             if {hypot($dx, $dy) < $space - 1e-6} {
-                error "cell $name: met1 of $net and $other stand [format %.3f [expr {hypot($dx, $dy)}]] um apart, under m1.2"
+                set conflict "met1 of $net and $other stand [format %.3f [expr {hypot($dx, $dy)}]] um apart, under m1.2"
             }
         }
-        shape::fill metal1 $box
     }
-    return $pins
+    return [dict create shapes $shapes cuts $cuts pins $pins conflict $conflict]
 }
 
-proc wire::logic {name placed header} {
-    set plan [plan $placed]
+proc wire::metal {name placed plan raised} {
+    set metal [metal_shapes $placed $plan $raised]
+    if {[dict get $metal conflict] ne ""} {
+        error "cell $name: [dict get $metal conflict]"
+    }
+    foreach box [dict get $metal cuts] {
+        shape::fill mcon $box
+    }
+    foreach {net box} [dict get $metal shapes] {
+        shape::fill metal1 $box
+    }
+    return [dict get $metal pins]
+}
+
+# The plan, the raised nMOS landings and the gate contacts, or "" where
+# the contacts do not fit. Each nMOS landing is raised where they still fit.
+proc wire::arrange {placed} {
     set gates [dict get $placed gates]
     set width [dict get $placed width]
+    foreach lane [lanes $placed] {
+        set plan [plan $placed]
+        dict set plan crossings [lmap crossing [dict get $plan crossings] {lreplace $crossing 3 3 $lane}]
+        set arranged [arrange_plan $placed $plan]
+        if {[llength $arranged] || ![llength [dict get $plan crossings]]} {
+            return $arranged
+        }
+    }
+    return {}
+}
 
-    # Raise each nMOS landing where the gate contacts still fit
+# Lanes for the vertical met1 of a crossing: over its pMOS landing, else
+# along the side edge nearer to it, else along the other.
+proc wire::lanes {placed} {
+    set plan [plan $placed]
+    if {![llength [dict get $plan crossings]]} {
+        return {{}}
+    }
+    set width [dict get $placed width]
+    set around [expr {[relaxed::value m1.4] + [via::kind mcon tile] / 2.0}]
+    set margin [expr {[relaxed::value m1.2] / 2.0 + $around}]
+    set over [lindex [dict get $plan crossings] 0 3]
+    set sides [list $margin [expr {$width - $margin}]]
+    if {$over > $width / 2.0} {
+        set sides [lreverse $sides]
+    }
+    return [concat [list $over] $sides]
+}
+
+proc wire::arrange_plan {placed plan} {
+    set gates [dict get $placed gates]
+    set width [dict get $placed width]
     set raised {}
     set pads [place_pads $gates [band_obstacles $placed $plan [rising $placed $plan $raised]] $width]
     if {![llength $pads]} {
-        error "cell $name: the gate contacts do not fit in the band beside the trunks"
+        return {}
     }
     foreach column [landings $plan] {
         set trial [concat $raised $column]
-        set tried [place_pads $gates [band_obstacles $placed $plan [rising $placed $plan $trial]] $width]
+        set tried [place_pads $gates [band_obstacles $placed $plan [rising $placed $plan $trial] $trial] $width]
         if {[llength $tried]} {
             set raised $trial
             set pads $tried
         }
     }
+    if {[lindex [widenings $placed [rising $placed $plan $raised]] 1] ne ""
+            || [dict get [metal_shapes $placed $plan $raised] conflict] ne ""} {
+        return {}
+    }
+
+    # A second licon on each gate contact where all still fit
+    set obstacles [band_obstacles $placed $plan [rising $placed $plan $raised] $raised]
+    set counts {}
+    for {set index 0} {$index < [llength $gates]} {incr index} {
+        set trial [dict replace $counts $index 2]
+        set tried [place_pads $gates $obstacles $width $trial]
+        if {[llength $tried]} {
+            set counts $trial
+            set pads $tried
+        }
+    }
+    return [dict create plan $plan raised $raised pads $pads]
+}
+
+proc wire::logic {name placed header} {
+    set arranged [arrange $placed]
+    if {![llength $arranged]} {
+        error "cell $name: the gate contacts do not fit in the band beside the trunks"
+    }
+    dict with arranged {}
+    set gates [dict get $placed gates]
     set tops [rising $placed $plan $raised]
 
     nmos_columns $name $placed $tops
@@ -554,9 +687,9 @@ proc wire::logic {name placed header} {
     set bottom [band_cut_bottom]
     set upper [dict get $placed upper]
     dict for {index pad} $pads {
-        lassign $pad x style
+        lassign $pad x style count
         set gate [lindex $gates $index]
-        lassign [pad_shape $x $style $gate] poly
+        lassign [pad_shape $x $style $gate $count] poly
         set cut $fet::cut
         if {$style eq "across"} {
             set y1 [expr {$bottom - [relaxed::value licon.8]}]
@@ -566,8 +699,11 @@ proc wire::logic {name placed header} {
             set y2 [expr {$bottom + $cut + [relaxed::value licon.8a]}]
         }
         shape::paint poly [lindex $poly 0] $y1 [lindex $poly 1] $y2
-        shape::paint polycont $x $bottom [expr {$x + $cut}] [expr {$bottom + $cut}]
-        set li [list [expr {$x - $fet::li_around}] $bottom [expr {$x + $cut + $fet::li_around}] [expr {$bottom + $cut}]]
+        for {set cuts 0} {$cuts < $count} {incr cuts} {
+            set left [expr {$x + $cuts * ($cut + [relaxed::value licon.2])}]
+            shape::paint polycont $left $bottom [expr {$left + $cut}] [expr {$bottom + $cut}]
+        }
+        set li [list [expr {$x - $fet::li_around}] $bottom [expr {$x + [span $count] + $fet::li_around}] [expr {$bottom + $cut}]]
         shape::fill li $li
         dict set pins [lindex $upper [expr {2 * $index + 1}]] $li
     }

@@ -1,14 +1,21 @@
 # Writes the demo block's structural Verilog: tclsh block/demo.tcl OUTPUT
 #
-# Each of the eight lanes holds six pg_nand2_1 gates, S0, S1 and S2 in a
-# sleeping group and again in an always-on group. Three stages of source
-# flip-flops feed them. A sleeping gate reaches its capture flip-flop only
-# through an isolation cell, because its output is undefined in sleep. One
+# Each of the eight lanes holds six pg gates of one function, S0, S1 and S2
+# in a sleeping group and again in an always-on group, and the four
+# functions take two lanes each. Three stages of source flip-flops feed
+# them. A sleeping gate reaches its capture flip-flop only through an
+# isolation cell, because its output is undefined in sleep. One
 # pg_sleeptie_1 a lane holds the always-on gates awake. The six captures
 # of a lane fold through XOR gates into one output flip-flop.
 
 set lanes 8
 set configurations {s0 s1 s2}
+set functions {
+    nand2_1 {A B}
+    nor2_1 {A B}
+    aoi21_1 {A1 A2 B1}
+    oai21_1 {A1 A2 B1}
+}
 
 if {$argc != 1} {
     puts stderr "usage: tclsh block/demo.tcl OUTPUT"
@@ -32,22 +39,27 @@ proc xor2 {name a b x} {
     return [instance sky130_fd_sc_hd__xor2_1 $name [list A $a B $b X $x]]
 }
 
-proc nand {configuration name a b sleep y} {
-    return [instance pg_nand2_1_$configuration $name [list A $a B $b SLEEP $sleep Y $y]]
+proc gate {function configuration name pins inputs sleep y} {
+    set connections {}
+    foreach pin $pins input $inputs {
+        lappend connections $pin $input
+    }
+    return [instance pg_${function}_$configuration $name [concat $connections [list SLEEP $sleep Y $y]]]
 }
 
 proc stage {step lane} {
     return "stage${step}_q\[$lane\]"
 }
 
-# Inputs of each gate: source stage and lane offset of A, then of B.
+# Inputs of each gate: source stage and lane offset of each input in turn;
+# a two-input gate takes the first two.
 set sources {
-    sleeping_s0 {0 0 1 0}
-    sleeping_s1 {1 0 2 0}
-    sleeping_s2 {2 0 0 1}
-    awake_s0    {0 0 2 0}
-    awake_s1    {1 0 0 2}
-    awake_s2    {2 0 1 3}
+    sleeping_s0 {0 0 1 0 2 1}
+    sleeping_s1 {1 0 2 0 0 3}
+    sleeping_s2 {2 0 0 1 1 2}
+    awake_s0    {0 0 2 0 1 1}
+    awake_s1    {1 0 0 2 2 3}
+    awake_s2    {2 0 1 3 0 1}
 }
 
 set lines {}
@@ -91,21 +103,25 @@ for {set lane 0} {$lane < $lanes} {incr lane} {
     lappend lines [flop stage2_$lane [stage 1 $lane] [stage 2 $lane]]
     lappend lines [instance pg_sleeptie_1 tie_$lane [list LO "tie_lo\[$lane\]"]]
 
-    foreach {name inputs} $sources {
+    lassign [lrange $functions [expr {2 * ($lane % 4)}] [expr {2 * ($lane % 4) + 1}]] function pins
+    foreach {name taps} $sources {
         lassign [split $name _] group configuration
-        lassign $inputs a_stage a_offset b_stage b_offset
-        set a [stage $a_stage [expr {($lane + $a_offset) % $lanes}]]
-        set b [stage $b_stage [expr {($lane + $b_offset) % $lanes}]]
+        set inputs {}
+        foreach pin $pins {step offset} $taps {
+            if {$pin ne ""} {
+                lappend inputs [stage $step [expr {($lane + $offset) % $lanes}]]
+            }
+        }
         set y "${name}_y\[$lane\]"
         set q "${name}_q\[$lane\]"
         if {$group eq "sleeping"} {
             set isolated "isolated_${configuration}\[$lane\]"
-            lappend lines [nand $configuration ${name}_$lane $a $b "sleep_branch\[$lane\]" $y]
+            lappend lines [gate $function $configuration ${name}_$lane $pins $inputs "sleep_branch\[$lane\]" $y]
             lappend lines [instance sky130_fd_sc_hd__lpflow_inputiso0p_1 isolation_${configuration}_$lane \
                 [list A $y SLEEP "sleep_branch\[$lane\]" X $isolated]]
             lappend lines [flop capture_${name}_$lane $isolated $q]
         } else {
-            lappend lines [nand $configuration ${name}_$lane $a $b "tie_lo\[$lane\]" $y]
+            lappend lines [gate $function $configuration ${name}_$lane $pins $inputs "tie_lo\[$lane\]" $y]
             lappend lines [flop capture_${name}_$lane $y $q]
         }
     }

@@ -16,5 +16,5 @@ cell pg_oai21_1 {
         pmos {Y B1 VVDD A1 n1 A2 Y}
         nmos {Y B1 n2 A1 VGND A2 n2}
     }
-    pitches {0.55 0.74 0.53}
+    pitches {0.60 0.65 0.53}
 }

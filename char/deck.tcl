@@ -85,15 +85,20 @@ proc deck::record {words fields} {
 # One transient of the logic instance at grid point (SLEW, LOAD): PIN rises
 # at t0 and falls at t2. The output moves in direction EDGE on the rise, or
 # stays where EDGE is "none".
-proc deck::toggle {words pin edge slew load vdd scale} {
+#
+# With SEPARATE set, the fall gets a transient of its own that starts from
+# the operating point with PIN high, as the rise starts from the one with
+# PIN low. An inner node that PIN leaves floating, such as n1 of pg_aoi21_1
+# under B1 with A1 and A2 high, then starts each edge where it rests, not
+# where the rise left it a few ns before. The input pins' energy where the
+# output stays is taken so; SLEEP's is not, since its fall from rest would
+# be a wake-up.
+proc deck::toggle {words pin edge slew load vdd scale {separate 0}} {
     set source "vin_[string tolower $pin]"
     set node [string tolower $pin]
     set half [expr {0.5 * $vdd}]
     set lines [list "echo \"begin $words $slew $load\"" {*}[point_times $slew $load $scale]]
-    lappend lines \
-        "alter @$source\[pwl\] = \[ 0 0 \$&t0 0 \$&t1 $vdd \$&t2 $vdd \$&t3 0 \]" \
-        "alter cload capacitance = \$&load" \
-        "tran \$&step \$&stop 0 \$&step" \
+    set measures [list \
         "let supply = -(i(vvpwr) + i(vvpb))" \
         "let drive = -i($source)" \
         "meas tran charge_1 integ supply from=0 to=\$&t2" \
@@ -102,7 +107,25 @@ proc deck::toggle {words pin edge slew load vdd scale} {
         "meas tran input_2 integ drive from=\$&t2 to=\$&tend" \
         "meas tran output_0 find v(y) at=0" \
         "meas tran output_1 find v(y) at=\$&t2" \
-        "meas tran output_2 find v(y) at=\$&tend"
+        "meas tran output_2 find v(y) at=\$&tend"]
+    lappend lines \
+        "alter @$source\[pwl\] = \[ 0 0 \$&t0 0 \$&t1 $vdd \$&t2 $vdd \$&t3 0 \]" \
+        "alter cload capacitance = \$&load" \
+        "tran \$&step \$&stop 0 \$&step" \
+        {*}$measures
+    if {$separate} {
+        set kept {charge_1 input_1 output_0 output_1}
+        foreach field $kept {
+            lappend lines "set kept_$field = \"\$&$field\""
+        }
+        lappend lines "destroy all" \
+            "alter @$source\[pwl\] = \[ 0 $vdd \$&t2 $vdd \$&t3 0 \]" \
+            "tran \$&step \$&stop 0 \$&step" \
+            {*}$measures
+        foreach field $kept {
+            lappend lines "let $field = \$kept_$field"
+        }
+    }
     set fields {is il ramp load t0 t2 tend charge_1 charge_2 input_1 input_2 output_0 output_1 output_2}
     if {$edge ne "none"} {
         set back [opposite $edge]
@@ -263,7 +286,7 @@ proc deck::task {task setup scale} {
             lappend lines {*}[hold vin {SLEEP 0} $vdd]
             lappend lines {*}[choose_and_sweep arc $pin [dict get $task states] vin $vdd \
                 [dict get $task probe] [dict get $task points] \
-                [list deck::toggle_measure $pin $edge $vdd $scale] \
+                [list deck::toggle_measure $pin $edge $vdd $scale 0] \
                 {{choice_1 delay_1} {choice_2 delay_2}}]
         }
         input {
@@ -271,7 +294,7 @@ proc deck::task {task setup scale} {
             lappend lines {*}[hold vin {SLEEP 0} $vdd]
             lappend lines {*}[choose_and_sweep input $pin [dict get $task states] vin $vdd \
                 [dict get $task probe] [dict get $task points] \
-                [list deck::toggle_measure $pin none $vdd $scale] \
+                [list deck::toggle_measure $pin none $vdd $scale 1] \
                 {{choice_1 charge_1} {choice_2 charge_2}}]
         }
         sleep {
@@ -311,8 +334,8 @@ proc deck::task {task setup scale} {
     return $lines
 }
 
-proc deck::toggle_measure {pin edge vdd scale words slew load} {
-    return [toggle $words $pin $edge $slew $load $vdd $scale]
+proc deck::toggle_measure {pin edge vdd scale separate words slew load} {
+    return [toggle $words $pin $edge $slew $load $vdd $scale $separate]
 }
 
 proc deck::wake_measure {vdd scale words slew load} {

@@ -2,7 +2,7 @@
 vuvia-header: design of the cells
 =====================================
 
-The library's first cell is pg_nand2_1, a two-input NAND with its own power switch. We draw it in three configurations that share one footprint and differ only in contact cuts. Beside it stands pg_sleeptie_1, which holds the SLEEP pins of an always-on group low (see "The sleep-tie cell" below). This page describes the cells as they are built now, what departs from the plan ("vuvia-header: architecture") and why, and which run made each figure.
+The library's first release is four functions with their own power switch: pg_nand2_1, pg_nor2_1, pg_aoi21_1 and pg_oai21_1. We draw each in three configurations that share one footprint and differ only in contact cuts. Beside them stands pg_sleeptie_1, which holds the SLEEP pins of an always-on group low (see "The sleep-tie cell" below). This page describes the cells as they are built now, with pg_nand2_1 as the worked example and the other three in "The first-release functions", what departs from the plan ("vuvia-header: architecture") and why, and which run made each figure.
 
 The cell
 ========
@@ -81,6 +81,100 @@ Implants at the side edges. Magic derives NSDM, PSDM and HVTP from the devices, 
 
 Poly past a licon. Magic's full rules ask for 0.08 um of poly past a licon on two opposite sides (licon.8a), which the table of relaxed rules did not list. We added the row, at 0.10 um.
 
+The first-release functions
+===========================
+
+pg_nor2_1, pg_aoi21_1 and pg_oai21_1 join pg_nand2_1 with the devices of their hd twins, read from the kit's SPICE netlists, and SVT pull-ups (pfet_01v8) in place of the twins' pfet_01v8_hvt. The header block, the frame and the three configurations are those of pg_nand2_1, and the schematics in cdl/ follow the same pattern.
+
+==========  ===============================  ===================================================================
+cell        Y while SLEEP is low             devices (W in um)
+==========  ===============================  ===================================================================
+pg_nor2_1   !(A | B)                         pull-ups A and B in series, 1.0; pull-downs in parallel, 0.65
+pg_aoi21_1  !((A1 & A2) | B1)                A1 and A2 in parallel then B1, 1.0; A1 and A2 in series beside B1, 0.65
+pg_oai21_1  !((A1 | A2) & B1)                A1 and A2 in series beside B1, 1.0 and B1 at 0.7; A1 and A2 in parallel then B1, 0.65
+==========  ===============================  ===================================================================
+
+Each description in cells/ gives the devices and the order of the diffusion columns in both rows. Before anything is drawn, assembly/describe.tcl checks that the gates come in the same order in both rows and that, for every input state, the pull-ups join VVDD to Y exactly where the function is 1 and the pull-downs join Y to VGND exactly where it is 0. A copy of pg_aoi21_1's description with the series and parallel groups of its pMOS exchanged is refused (test describe_refuses_swapped_networks).
+
+Footprints
+----------
+
+Each function takes the fewest sites that its devices and our relaxed rules allow. The areas are the figures CELL.area_um2 of ``signoff run signoff/vuvia.toml``.
+
+==========  =====  ===========  ========================  ==================  =====
+cell        sites  area (um2)   hd twin                   twin's area (um2)   ratio
+==========  =====  ===========  ========================  ==================  =====
+pg_nand2_1  4      10.010       sky130_fd_sc_hd__nand2_1  3.754               2.67
+pg_nor2_1   4      10.010       sky130_fd_sc_hd__nor2_1   3.754               2.67
+pg_aoi21_1  6      15.014       sky130_fd_sc_hd__a21oi_1  5.005               3.00
+pg_oai21_1  6      15.014       sky130_fd_sc_hd__o21ai_1  5.005               3.00
+==========  =====  ===========  ========================  ==================  =====
+
+pg_nor2_1 fits pg_nand2_1's 4 sites at a pitch of 0.46, since both its gate contacts go outward. The three-input cells have a middle gate whose contact sits between two gate lines and keeps poly.2 (0.25) from both (R3). Its 0.29 um pad then needs 0.94 um between the neighbouring gates' centres. The outer pitches are at least 0.46, so the three pitches sum to at least 1.40 um, and with the licons' diffusion at both ends (0.29) and 0.315 um of edge on each side (R15) the cell is at least 2.32 um wide, 0.02 more than 5 sites. So both take 6 sites, 2.76 um.
+
+Within 6 sites the descriptions give their own pitches. We swept sets of three pitches from 0.46 to 0.75 um and took, for each cell, the narrowest set in which every gate contact fits with room for the router and with the most second licons. pg_aoi21_1 takes 0.48, 0.50 and 0.53, and its A2 contact gets two licons. pg_oai21_1 takes 0.60, 0.65 and 0.53, and none of its contacts has room for a second.
+
+Wiring
+------
+
+assembly/wire.tcl plans the wiring of each net from the rows before it draws. A net in both rows runs in li1 through the band as a trunk: straight up where both rows hold it in one column (Y of pg_oai21_1), or along the top of the nMOS row or the bottom of the pMOS row over columns without licons (Y of pg_nand2_1 and of pg_nor2_1). Where no such path is free, the net crosses in met1. A net with two contacted columns in one row, split by another net's column, is bridged in met1 over that row.
+
+==========  ==========================================================================================================
+cell        wiring besides the rails and VVDD
+==========  ==========================================================================================================
+pg_nand2_1  Y down from its pMOS column and along the top of the nMOS row
+pg_nor2_1   Y up from its nMOS column and along the bottom of the pMOS row
+pg_aoi21_1  n1 bridged in met1 over the pMOS row, past the VVDD column; Y in met1 from its nMOS column to its pMOS column
+pg_oai21_1  Y straight up column 0 and bridged in met1 over the pMOS row; n2 bridged in met1 over the nMOS row, past VGND
+==========  ==========================================================================================================
+
+pg_aoi21_1's Y met1 climbs along the right side edge, not over its pMOS column. Over the column it covered B1's gate contact, and the first demo block with the cell stopped in global routing with no access point on B1 (R23). Every gate contact now leaves room for a router's mcon anywhere on its li1, with the kit's m1.2 to the cell's met1. The same rule keeps pg_aoi21_1's Y nMOS column from rising into the band for a second mcon, so it takes one. Gate contacts also keep 0.37 um from the side edges, since Magic's NPC around them must keep npc.2 from hd's NPC at the edge (R24). Where the contacts do not fit with the rows centred, the rows move sideways until they do, but all four cells sit centred now.
+
+The pMOS VVDD column of each cell lines up with a header drain, so the header moves sideways too. In pg_aoi21_1 and pg_oai21_1 the one VVDD column stands under the first drain, and the second drain's li1 ends at the VVDD bar above the headers.
+
+In pg_nor2_1's nMOS row (VGND A Y B VGND) three contacted columns stand 0.46 um apart. li1 that surrounds a licon on both sides is 0.33 um wide and would leave 0.13 um between neighbours (R18). So close columns take li1 around one licon each and stagger. A VGND column runs down into the rail and widens at its upper licon, and Y, whose li1 rises into the band, widens at its lower one. Widenings then stand 0.21 um apart across and 0.23 um diagonally.
+
+pg_oai21_1's B1 pull-up is 0.7 um wide beside 1.0 um ones. The wider diffusion ends poly.7 (0.27 um) past A1's gate and keeps poly.4 from B1's gate, and the column between them takes the narrower width. pcells/fet.tcl draws every finger with gencell and refuses a step that would break either rule.
+
+Single cuts
+-----------
+
+The cut audit of step 5 will list every node with one cut. These are the ones we draw.
+
+=====================  =====================================  =================================================================================================================================
+cell                   node                                   why one cut
+=====================  =====================================  =================================================================================================================================
+pg_nand2_1, pg_nor2_1  gate contacts of A and B               the band holds one row of licons, and along it a second licon comes within npc.2 of the side edge or li.3 of Y's trunk
+pg_aoi21_1             gate contacts of A1 and B1             A1 sits between the gate lines of A2 and B1, and B1 between A1's contact and the access room beside Y's met1 lane; A2's contact has two
+pg_aoi21_1             Y's nMOS column to met1                its li1 stops li.3 under the gate contacts, which leaves room for one mcon above the VGND rail's m1.2, and rising into the band for a second leaves B1's contact no access
+pg_oai21_1             gate contacts of B1, A1 and A2         B1 between Y's trunk and A1's contact, A1 between the gate lines of B1 and A2, A2 between A1's contact and npc.2 of the side edge
+pg_oai21_1             n2's two nMOS columns to met1          as Y's nMOS column of pg_aoi21_1; no pitch set of the sweep fits the three contacts with either column risen
+=====================  =====================================  =================================================================================================================================
+
+Figures at tt
+-------------
+
+The tables set each function beside its hd twin at the middle point of the twin's grid at tt, as the table of pg_nand2_1 below does. Each was printed by ``tclsh doc/figures.tcl CELL`` from the Liberty files that ``make lib`` wrote and from the kit's tt Liberty. d is the mean of rise and fall over the inputs, and leakage is VPWR plus VPB, the mean over the input states.
+
+=============  ======  ===========  ===========  ===================  ===============
+cell           d (ps)  d over S0    d over twin  leakage awake (pW)   asleep (pW)
+=============  ======  ===========  ===========  ===================  ===============
+pg_nor2_1_s0   113.3   1.00         0.94         181                  181
+pg_nor2_1_s1   148.5   1.31         1.23         181                  1.41
+pg_nor2_1_s2   130.8   1.15         1.08         181                  1.41
+nor2_1         120.7                             1.97
+pg_aoi21_1_s0  130.2   1.00         0.90         240                  240
+pg_aoi21_1_s1  171.7   1.32         1.19         240                  1.40
+pg_aoi21_1_s2  150.9   1.16         1.05         240                  1.40
+a21oi_1        144.2                             1.65
+pg_oai21_1_s0  134.0   1.00         0.98         186                  186
+pg_oai21_1_s1  176.8   1.32         1.29         186                  1.58
+pg_oai21_1_s2  155.0   1.16         1.13         186                  1.58
+o21ai_1        137.4                             1.05
+=============  ======  ===========  ===========  ===================  ===============
+
+As with pg_nand2_1, S1 and S2 slow the rising edge through the header and leave the falling edge within 1 ps of S0's. S0 is up to 10 % faster than its twin, because its pull-ups are SVT, and leaks 92 to 177 times as much awake. Asleep, S1 and S2 draw 0.58 to 0.85 % of S0's leakage. The specification's rows bind that share. ``signoff sim signoff/vuvia.toml leakage --corner tt`` gives 0.00776 (S1) and 0.00778 (S2) for pg_nor2_1, 0.00581 and 0.00582 for pg_aoi21_1 and 0.00849 and 0.00850 for pg_oai21_1, against a bound of 1.0. The deck benches/leakage.sp is written by benches/leakage.tcl from the descriptions, and test leakage_bench_deck_is_generated keeps the two in step.
+
 Sleep
 =====
 
@@ -93,11 +187,13 @@ Waking takes time that the views show. After SLEEP falls, the header charges VVD
 Characterisation
 ================
 
-The harness in char/ writes one ngspice deck for each cell and corner, around the netlist that ``signoff extract`` writes, runs it on one thread in its own folder under build/char, and turns its records into Liberty. ``make -j lib`` runs the six decks of pg_nand2_1 side by side.
+The harness in char/ writes one ngspice deck for each cell and corner, around the netlist that ``signoff extract`` writes, runs it on one thread in its own folder under build/char, and turns its records into Liberty. ``make -j lib`` runs the 26 decks of the twelve gates and the tie side by side.
 
 Each deck sweeps the grid of the cell's hd twin inside one ``.control`` section: hd's seven slews and the twin's seven loads at that corner, which for sky130_fd_sc_hd__nand2_1 are 0.01 to 1.5 ns and 0.0005 to 0.1666 pF at tt, and 0.01 to 5 ns and 0.0005 to 0.3197 pF at ss. Inputs are straight ramps whose 20 to 80 % time is the slew. Delays are taken at 50 %, slews from 20 to 80 %, as in hd. One transient gives both edges of a point: the input rises, the output settles, the input falls. For each input we take the side states in which the output follows it, simulate each at the middle point, and sweep the grid for the slowest one. NAND2 has one such state per input. The wake-up arc is swept the same way over the input states that make Y rise.
 
-The largest time step is 1 % of the input ramp plus 20 kOhm times the load. Halving it moves the middle delays of pg_nand2_1_s1 by less than 0.5 ps (test char_step_halved). Each edge gets 0.3 ns, two ramps and 150 kOhm times the load to settle, and the harness refuses a point whose output is then more than 2 % of VDD from its rail.
+The largest time step is 1 % of the input ramp plus 20 kOhm times the load. Halving it moves the middle delays of pg_nand2_1_s1 by less than 0.5 ps (test char_step_halved). Each edge gets 0.6 ns, two ramps and 150 kOhm times the load to settle, and the harness refuses a point whose output is then more than 2 % of VDD from its rail. The first characterisation of the new functions had 0.3 ns, and pg_oai21_1_s1 at ss, whose output rises through the header and two pull-ups in series, stood 8 % short of VPWR at the least load, so the harness refused it.
+
+Where an input toggles and the output stays, the input's rise and its fall each get a transient of their own, from the operating point of the state before the edge. pg_aoi21_1's B1 with A1 and A2 high leaves n1 floating. From rest n1 stands high and dumps its charge when B1 falls, while in one transient the fall found n1 where the rise had left it, at 0 V. The energy of the two edges differed by 2.2 fJ, and signoff's arcs check, which starts every edge from rest, failed it (R22 in doc/design_review.rst). SLEEP keeps one transient for both edges, because its fall from rest would be a wake-up.
 
 The figures come from the same transients and from operating points.
 
@@ -117,7 +213,7 @@ The leakage subtracted from an energy comes from the operating points, because a
 
 Simulator options are set once, in the ``[spice]`` options of signoff/vuvia.toml, which the harness, the benches and signoff all read. gmin comes first and is 1e-18. The plan had 1e-15. With A and B low, a sleeping pg_nand2_1_s1 draws 16.9 fW at 1e-15 and 14.4 fW at 1e-18, 18 % apart, with VVDD at 0.86 and 0.64 V. These come from ``tclsh char/characterise.tcl pg_nand2_1_s1 tt RESULT -tasks leakage``, once with signoff/vuvia.toml and once with a copy of it at gmin 1e-15. At 1e-18 no sleeping state of S1 or S2 moves by more than 1.2 % when gmin drops a thousandfold (test char_gmin).
 
-Loading the kit's combined library took 8 to 11 s in a deck of one operating point on this machine, almost all of it in the 2 MB of FET models. The harness therefore writes the library's section for the corner with only the three FET subcircuits our netlists use (pfet_01v8, pfet_01v8_hvt, nfet_01v8), each as the kit has it, and refuses a netlist that holds any other element than these and capacitors. Test point_pg_nand2_1_s1_reduced_models runs two decks with the kit's full library and with the reduced file and gets every printed digit of the 25 measures the same. A deck now takes the time of its transients. ``make bench-char``, which runs the tt decks of pg_nand2_1 one after another on one core, took 10.3 s for S0, 15.1 s for S1 and 13.8 s for S2, each with a peak of 43 MB. The same harness command at ss under ``taskset -c 1 /usr/bin/time`` took 9.7, 14.3 and 16.1 s. S1 and S2 take longer because of their wake-up sweep.
+Loading the kit's combined library took 8 to 11 s in a deck of one operating point on this machine, almost all of it in the 2 MB of FET models. The harness therefore writes the library's section for the corner with only the three FET subcircuits our netlists use (pfet_01v8, pfet_01v8_hvt, nfet_01v8), each as the kit has it, and refuses a netlist that holds any other element than these and capacitors. Test point_pg_nand2_1_s1_reduced_models runs two decks with the kit's full library and with the reduced file and gets every printed digit of the 25 measures the same. A deck now takes the time of its transients. ``make bench-char``, which runs the tt decks of pg_nand2_1 one after another on one core, took 9.9 s for S0, 13.7 s for S1 and 16.0 s for S2, each with a peak of 43 MB. The same harness command at ss under ``taskset -c 1 /usr/bin/time`` took 9.2, 11.7 and 13.4 s. S1 and S2 take longer because of their wake-up sweep.
 
 The Liberty files
 =================
@@ -312,7 +408,7 @@ The Verilog model is ``assign LO = 1'b0;`` with VGND and VPWR under USE_POWER_PI
 The demo block
 ==============
 
-The demo block shows the cells placed and routed in a real block beside sky130_fd_sc_hd cells. block/demo.v is written by block/demo.tcl. It has eight lanes, and each lane holds six pg_nand2_1 gates: S0, S1 and S2 in a sleeping group and again in an always-on group. Three stages of hd flip-flops feed them, and their outputs are captured in hd flip-flops and folded through hd XOR gates into one output flip-flop a lane. The port ``sleep`` drives the sleeping group's SLEEP pins through a tree of nine hd buffers, and each sleeping gate reaches its capture flip-flop only through a sky130_fd_sc_hd__lpflow_inputiso0p_1 on the same tree. One pg_sleeptie_1 a lane holds the SLEEP pins of the always-on group low.
+The demo block shows the cells placed and routed in a real block beside sky130_fd_sc_hd cells. block/demo.v is written by block/demo.tcl. It has eight lanes, and each lane holds six gates of one function: S0, S1 and S2 in a sleeping group and again in an always-on group. The four functions take two lanes each, so all twelve gates appear four times. Three stages of hd flip-flops feed them, and their outputs are captured in hd flip-flops and folded through hd XOR gates into one output flip-flop a lane. The port ``sleep`` drives the sleeping group's SLEEP pins through a tree of nine hd buffers, and each sleeping gate reaches its capture flip-flop only through a sky130_fd_sc_hd__lpflow_inputiso0p_1 on the same tree. One pg_sleeptie_1 a lane holds the SLEEP pins of the always-on group low.
 
 ``make block`` runs OpenROAD-flow-scripts on the sky130hd platform from scratch in build/block/flow, with block/config.mk. Our site LEF, the built LEF, GDS and tt Liberty of every row cell are added to the platform's (ADDITIONAL_LEFS, ADDITIONAL_GDS, ADDITIONAL_LIBS), and ADDITIONAL_SITES = pgdbl gives the pgdbl rows over the unithd rows. The kit's tap cells, fill cells and power grid are the platform's own, OR_SEED is 7 and NUM_CORES is what ``nproc`` gives. Yosys is skipped because the netlist is already mapped. A second run in another folder gave the same database at every step.
 
@@ -336,23 +432,23 @@ The table gives the block from one ``make block`` on this machine (8 cores, shar
 =====================  ==============================================================
 figure                 value
 =====================  ==============================================================
-die                    85.82 by 85.82 um
-core                   83.26 by 81.60 um
-utilisation            48.7 %, fill left out
-pg_nand2_1 S0, S1, S2  16 each
+die                    87.59 by 87.59 um
+core                   85.10 by 81.60 um
+utilisation            48.8 %, fill left out
+each of the 12 gates   4
 pg_sleeptie_1          8
 hd flip-flops          80
 hd logic               48 xor2_1
 isolation cells        24
-buffers and inverters  40 (9 in the sleep tree, 16 at the ports, 15 in the clock tree)
+buffers and inverters  41 (9 in the sleep tree, 16 at the ports, 16 in the clock tree)
 tap cells              96
-fill cells             655
-wire length            4082 um
-flow stages            synth 2.2 s, floorplan 5.9 s, place 7.7 s, cts 5.2 s, route 24.6 s, finish 10.3 s
-flow wall time         92 s, as ``make block`` printed it
+fill cells             668
+wire length            4673 um
+flow stages            synth 2.0 s, floorplan 5.7 s, place 10.8 s, cts 5.2 s, route 32.6 s, finish 7.0 s
+flow wall time         91 s, as ``make block`` printed it
 =====================  ==============================================================
 
-The wall time holds ORFS's own start-up for each stage, which the stage times leave out. At a 5 ns clock the block meets timing at tt with 2.91 ns of setup slack and 0.41 ns of hold slack, by the flow's 6_finish.rpt of the same run. block/constraint.sdc gives only the clock and input and output delays of 20 % of the period, and the flow times with our tt Liberty beside the platform's. signoff's routed check passes on it: the block uses every row cell as drawn, Magic's and KLayout's DRC find nothing, and its LVS matches 3411 devices.
+The wall time holds ORFS's own start-up for each stage, which the stage times leave out. At a 5 ns clock the block meets timing at tt with 2.88 ns of setup slack and 0.44 ns of hold slack, by the flow's 6_finish.rpt of the same run. block/constraint.sdc gives only the clock and input and output delays of 20 % of the period, and the flow times with our tt Liberty beside the platform's. signoff's routed check passes on it: the block uses every row cell as drawn, Magic's and KLayout's DRC find nothing, and its LVS matches 3411 devices.
 
 .. image:: images/block.png
    :alt: the routed demo block

@@ -2,7 +2,7 @@
 vuvia-header: design review table
 =====================================
 
-This table follows each finding of the plan's review ("Design review of the architecture") and of the review cases that came later, from the failing case to the test or run that covers it. Findings R1 to R12 are the plan review's. R13 to R18 came from sign-off runs of our first build and from reading its layout, R19 and R20 from the tests of the characterisation, R21 from the demo block. C1 to C3 are the cases of the second review of the plan. A finding whose part is not built yet names the step of the plan ("vuvia-header: architecture", Order of work) that builds it, and stays in signoff/pending until its test exists.
+This table follows each finding of the plan's review ("Design review of the architecture") and of the review cases that came later, from the failing case to the test or run that covers it. Findings R1 to R12 are the plan review's. R13 to R18 came from sign-off runs of our first build and from reading its layout, R19 and R20 from the tests of the characterisation, R21 from the demo block, and R22 to R24 from the sign-off runs and the demo block of the three functions that joined pg_nand2_1 in step 4. C1 to C3 are the cases of the second review of the plan. A finding whose part is not built yet names the step of the plan ("vuvia-header: architecture", Order of work) that builds it, and stays in signoff/pending until its test exists.
 
 Unless a row says otherwise, "the sign-off run" is ``signoff run signoff/vuvia.toml`` on the row cells, as ``make check`` runs it.
 
@@ -31,8 +31,8 @@ Findings
    * - R3
      - an inner gate's contact pad 0.24 um from its neighbours at a 0.46 pitch
      - major
-     - 0.48 pitch for cells with an inner gate contact; cells whose contacts all go outward take 0.46 (R15)
-     - step 4, with pg_aoi21_1
+     - the inner contact keeps poly.2 from both neighbouring gate lines, which takes 0.48 of gate pitch around it if it sits on its gate, or 0.46 on one side where it leans to the other; cells whose contacts all go outward take 0.46 (R15). pg_aoi21_1 (A1 inner) and pg_oai21_1 (A1 inner) place the contact by assembly/wire.tcl's search, and both take 6 sites, the fewest that hold it (doc/design.rst, "The first-release functions")
+     - the sign-off run's drc (kit KLayout deck and Magic's full rules) and abutment pass on pg_aoi21_1 and pg_oai21_1 in S0, S1 and S2. Test wire_pad_fits_refuses_past_poly_spacing refuses a contact 5 nm closer to a neighbouring gate line than poly.2 allows. The relaxed audit comes in step 5.
    * - R4
      - the description check accepted rows whose gate orders differ
      - major
@@ -106,8 +106,8 @@ Findings
    * - R18
      - in a row of parallel nMOS (pg_nor2_1's VGND A Y B VGND), neighbouring contacted columns take li1 0.33 um wide to meet li.5 near the rail, which leaves 0.13 um between them at a 0.46 pitch
      - major
-     - not built yet; the nMOS columns of such rows need another li1 shape or a wider pitch
-     - step 4, with pg_nor2_1
+     - where two contacted nMOS columns stand closer than 0.53 um, li1 surrounds one licon of each on both sides and the other along the column, and the two stagger: a VGND column, whose li1 runs down into the rail, widens at its upper licon, a column whose li1 rises into the band at its lower one. The widenings then stand 0.21 um apart across and 0.23 um diagonally. assembly/wire.tcl refuses a cell where two close columns would widen at the same licon, and no table row is lowered.
+     - the sign-off run's drc and abutment pass on pg_nor2_1 (VGND A Y B VGND at 0.46) in S0, S1 and S2, where the stagger holds VGND and Y 0.46 apart. pg_aoi21_1 took the same stagger at 0.46 in its first build, which passed drc, and now keeps 0.53 between Y and VGND because a raised Y landing left B1 unreachable (R23); tests wire_widenings_refuses_plain_pair_at_pitch and wire_widenings_refuses_plain_pair_past_close refuse two plain columns 0.46 and 0.525 um apart, and wire_widenings_plain_pair_at_close accepts them at 0.53
    * - R19
      - the plan's hand check of sleep leakage, the header's off current at the solved VVDD plus the junction current of the VVDD and Y diffusions, comes out 2.1 times below the simulated current of pg_nand2_1_s1 at tt with one input high and 807 times below with both high
      - minor
@@ -123,6 +123,21 @@ Findings
      - major
      - block/pdn_before.tcl takes the pgdbl rows out while the platform's grid is built, and block/pdn_after.tcl puts them back
      - block/rows.tcl judges the rails under every pg cell of the routed block; test block_rows_fails_a_grid_built_over_pgdbl_rows keeps the failing grid as a case
+   * - R22
+     - the internal energy of B1 of pg_aoi21_1 where Y stays low (A1 and A2 high) came out -0.019 fJ for rise plus fall, where signoff's arcs check, which starts each edge from its operating point, gave 2.23 fJ. B1 leaves n1 floating, and the harness's fall started where its rise had left n1 at 0 V, while at rest n1 stands high and dumps its charge when B1 falls.
+     - major
+     - char/deck.tcl gives the fall of an input that leaves the output where it is a transient of its own, from the operating point with the input high. SLEEP keeps one transient, because its fall from rest would be a wake-up.
+     - the first sign-off run of the three functions failed arcs on B1 of pg_aoi21_1 at tt and ss in all three configurations (6 items); the sign-off run's arcs passes all 484 items now
+   * - R23
+     - a gate contact under met1 of its own cell cannot be reached: the first demo block with pg_aoi21_1, whose Y crossed the band in met1 over B1's contact, stopped in global routing with "No access point" for B1 of four instances
+     - major
+     - assembly/wire.tcl places each gate contact so that an mcon at one of its ends keeps the kit's m1.2 from the cell's met1 in the band, and moves a met1 crossing to a lane along a side edge where the contacts do not fit under its pMOS landing
+     - ``make block`` routes the block with every pg cell; tests wire_pad_fits_refuses_metal_at_both_ends and wire_pad_fits_at_metal_spacing_from_one_end
+   * - R24
+     - Magic writes NPC 0.1 around a poly licon, and hd's NPC reaches its side edges, so a gate contact 0.24 um from a side edge failed npc.2 (0.27) against hd cells in abutment, 23 times
+     - minor
+     - a gate contact's licons keep 0.37 um from both side edges
+     - the sign-off run's abutment passes on all twelve pg cells; tests wire_pad_fits_at_npc_edge_* and wire_pad_fits_refuses_past_npc_edge_*
    * - C1
      - an S0 gate read by a sleeping S1 or S2 gate draws microamps through its whole sleep
      - major
@@ -139,8 +154,8 @@ Findings
      - wake-up from SLEEP falling to Y as a Liberty arc over the slew and load grid and a Verilog path delay, and the largest load's figure on the datasheet
      - bench wake_load, below; the Liberty arc of S1 and S2 at tt and ss, compared at the middle point with a deck written directly in test point_pg_nand2_1_s1_wake; the Verilog path in test verilog_delays_are_liberty_middle_entries. The datasheet comes in step 6.
 
-The planted fault
-=================
+The planted faults
+==================
 
 The patch tests/faults/s1_with_bypass.patch adds site B to pg_nand2_1_s1, so its two mcons tie VVDD to the widened VPWR rail. The sign-off run lists it as a fault that lvs must catch. We applied it to a copy of the sources, ran ``make all``, copied the built LEF over the committed one and ran ``signoff run signoff/vuvia.toml --only drc,lef,abutment,lvs``. The report was this.
 
@@ -154,6 +169,30 @@ The patch tests/faults/s1_with_bypass.patch adds site B to pg_nand2_1_s1, so its
    SIGNOFF FAIL vuvia (not signed off): 3 passed; failed: lvs
 
 With the committed LEF in place of the built one, lef passed as well. So drc, lef and abutment pass on the copy and only lvs fails, as the plan asks of this fault.
+
+The patch tests/faults/aoi21_swapped_inputs.patch swaps A1 and B1 on every gate of pg_aoi21_1 and changes the function to match, so the description check still accepts the cell and its ports keep the order A1 A2 B1. The built layouts then differ from the clean ones only where the A1 and B1 labels sit. The sign-off run lists it as a fault that lvs must catch in pg_aoi21_1_s1. We applied it to a copy of the sources, ran ``make mag lef``, copied the built LEF of pg_aoi21_1 over the committed one and ran ``signoff run signoff/vuvia.toml --only drc,lef,abutment,lvs``. The report was this.
+
+.. code-block:: text
+
+   PASS  lef          39 of 39 items passed, 3 s
+   FAIL  lvs          23 of 26 items passed, 4 s
+           fail pg_aoi21_1_s0: devices wired differently in the layout: nfet_01v8 on vgnd a1 y, pfet_01v8 on net@(0.48,1.52) b1 vpwr, pfet_01v8 on y a1 net@(0.48,1.52), nfet_01v8 on y b1 net@(0.94,0.255); devices wired differently in the schematic: XMP1 on n1 a1 vpwr, XMP3 on y b1 n1, XMN1 on y a1 n2, XMN3 on y b1 vgnd
+           fail pg_aoi21_1_s1: devices wired differently in the layout: nfet_01v8 on vgnd a1 y, pfet_01v8 on net@(0.48,1.52) b1 net@(0.94,1.52), pfet_01v8 on y a1 net@(0.48,1.52), nfet_01v8 on y b1 net@(0.94,0.255); devices wired differently in the schematic: XMP1 on n1 a1 vvdd, XMP3 on y b1 n1, XMN1 on y a1 n2, XMN3 on y b1 vgnd
+           fail pg_aoi21_1_s2: devices wired differently in the layout: nfet_01v8 on vgnd a1 y, pfet_01v8 on net@(0.48,1.52) b1 net@(0.94,1.52), pfet_01v8 on y a1 net@(0.48,1.52), nfet_01v8 on y b1 net@(0.94,0.255); devices wired differently in the schematic: XMP1 on n1 a1 vvdd, XMP3 on y b1 n1, XMN1 on y a1 n2, XMN3 on y b1 vgnd
+   PASS  drc          13 of 13 items passed, 8 s
+   PASS  abutment     1 of 1 items passed, 14 s
+   SIGNOFF FAIL vuvia (not signed off): 3 passed; failed: lvs; not run: lock, pex, original, routed, logic, liberty, arcs, spec, rebuilt, goals, faults
+
+LVS fails in all three configurations, on the four devices whose gates the patch swapped. Unlike the bypass fault, this one moves pins, so with the committed LEF in place lef fails as well, because its A1 and B1 pins no longer lie on their own nets.
+
+.. code-block:: text
+
+   FAIL  lef          36 of 39 items passed, 2 s
+           fail pg_aoi21_1_s0/pins: PIN A1 is off its net's li1 at (1.395, 1.2); PIN B1 is off its net's li1 at (1.935, 1.2)
+           fail pg_aoi21_1_s1/pins: PIN A1 is off its net's li1 at (1.395, 1.2); PIN B1 is off its net's li1 at (1.935, 1.2)
+           fail pg_aoi21_1_s2/pins: PIN A1 is off its net's li1 at (1.395, 1.2); PIN B1 is off its net's li1 at (1.935, 1.2)
+
+So once the copy's LEF is rebuilt, drc, lef and abutment pass on it and only lvs fails, as the plan asks of this fault. The sign-off run's faults check builds its copy with ``make mag`` and runs lvs on it alone, so the pass of the other checks rests on this run.
 
 Probes of C1 to C3
 ==================

@@ -89,3 +89,100 @@ test fet_refuses_width_off_10nm_grid {
         error "the refusal names no device or grid: [dict get $results off_grid]"
     }
 }
+
+# The outcome of one fet::row case of tests/fet_cuts.tcl: "accepted" or
+# the message of its refusal.
+proc fet_test::row {case} {
+    set results [fet_test::results]
+    if {![dict exists $results $case]} {
+        error "Magic printed no outcome of $case; see build/tests/fet/magic.log"
+    }
+    set outcome [dict get $results $case]
+    if {$outcome eq "accepted"} {
+        return accepted
+    }
+    if {![regexp {^refused (.*)$} $outcome -> message]} {
+        error "$case: unparsed outcome '$outcome'"
+    }
+    return $message
+}
+
+# A gate of W 0.65 between contacted columns at 0.3 and 0.8: from 0.45
+# it stands 0.065 from the left licons, from 0.5 0.065 from the right.
+test fet_row_refuses_gate_past_licon11_left {
+    expect [fet_test::row licon11_left_past] \
+        "fet: MR_licon11_left_past gate 0 is 0.065 um from the licons of column 0, under licon.11"
+}
+
+test fet_row_gate_at_licon11_left {
+    expect [fet_test::row licon11_left_at] accepted
+}
+
+test fet_row_refuses_gate_past_licon11_right {
+    expect [fet_test::row licon11_right_past] \
+        "fet: MR_licon11_right_past gate 0 is 0.065 um from the licons of column 1, under licon.11"
+}
+
+test fet_row_gate_at_licon11_right {
+    expect [fet_test::row licon11_right_at] accepted
+}
+
+test fet_row_gate_near_uncontacted_column {
+    expect [fet_test::row licon11_uncontacted] accepted
+}
+
+# Gates at 0.5 and 1.015 leave 1.015 - 0.65 - 0.27 = 0.095 between the
+# narrower gate and the wider finger's diffusion; at 1.02, 0.10.
+test fet_row_refuses_step_past_poly4_wider_second {
+    expect [fet_test::row poly4_wider_second_past] \
+        "fet: MR_poly4_wider_second_past steps from W 0.65 to W 1.0 between gates 0 and 1, 0.095 um from the narrower gate, under poly.4"
+}
+
+test fet_row_step_at_poly4_wider_second {
+    expect [fet_test::row poly4_wider_second_at] accepted
+}
+
+test fet_row_refuses_step_past_poly4_wider_first {
+    expect [fet_test::row poly4_wider_first_past] \
+        "fet: MR_poly4_wider_first_past steps from W 1.0 to W 0.65 between gates 0 and 1, 0.095 um from the narrower gate, under poly.4"
+}
+
+test fet_row_step_at_poly4_wider_first {
+    expect [fet_test::row poly4_wider_first_at] accepted
+}
+
+test fet_row_refuses_narrow_contacted_column {
+    expect [fet_test::row narrow_past] \
+        "fet: MR_narrow_past column 0 is 0.64 um wide; a contacted column needs at least 0.65 um for two licons"
+}
+
+test fet_row_contacted_column_at_two_licons {
+    expect [fet_test::row narrow_at] accepted
+}
+
+# A column between W 1.0 and W 0.64 takes the narrower, in either order.
+test fet_row_refuses_narrow_second_finger {
+    expect [fet_test::row narrow_second] \
+        "fet: MR_narrow_second column 1 is 0.64 um wide; a contacted column needs at least 0.65 um for two licons"
+}
+
+test fet_row_refuses_narrow_first_finger {
+    expect [fet_test::row narrow_first] \
+        "fet: MR_narrow_first column 1 is 0.64 um wide; a contacted column needs at least 0.65 um for two licons"
+}
+
+# A pMOS row with pg_oai21_1's widths, W 0.7 then 1.0 and 1.0, at the
+# pitches the cell had first: the column between the first two fingers is
+# 0.7 wide, and the W 1.0 diffusion starts at 1.045, poly.7 left of its
+# gate at 1.315.
+test fet_row_width_step_drawn {
+    set results [fet_test::results]
+    foreach key {step_returned step_drawn step_edge} {
+        if {![dict exists $results $key]} {
+            error "Magic printed no $key; see build/tests/fet/magic.log"
+        }
+    }
+    expect [dict get $results step_returned] {0.7 0.7 1.0 1.0}
+    expect [dict get $results step_drawn] [lmap width [dict get $results step_returned] {format %.3f $width}]
+    expect [dict get $results step_edge] {0.700 1.000}
+}

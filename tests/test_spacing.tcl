@@ -25,15 +25,35 @@ proc spacing_test::expect_line {output line} {
     }
 }
 
-test spacing_passes_built_cells {
+# The audit must pass each of CELLS as written into build/gds.
+proc spacing_test::expect_built {cells} {
     built_gds
-    foreach cell {pg_nand2_1_s0 pg_nand2_1_s1 pg_nand2_1_s2 pg_sleeptie_1} {
-        lassign [spacing_test::audit [file join $root build gds $cell.gds] $cell] status output
-        if {$status != 0} {
-            error "$cell: $output"
+    set failures {}
+    foreach cell $cells {
+        lassign [audit [file join $::root build gds $cell.gds] $cell] status output
+        if {$status != 0 || [catch {expect_line $output "spacing: $cell keeps licon.2 and ct.2"}]} {
+            lappend failures "$cell: $output"
         }
-        spacing_test::expect_line $output "spacing: $cell keeps licon.2 and ct.2"
     }
+    if {[llength $failures]} {
+        error [join $failures \n]
+    }
+}
+
+test spacing_passes_built_cells {
+    spacing_test::expect_built {pg_nand2_1_s0 pg_nand2_1_s1 pg_nand2_1_s2 pg_sleeptie_1}
+}
+
+test spacing_passes_built_nor2 {
+    spacing_test::expect_built {pg_nor2_1_s0 pg_nor2_1_s1 pg_nor2_1_s2}
+}
+
+test spacing_passes_built_aoi21 {
+    spacing_test::expect_built {pg_aoi21_1_s0 pg_aoi21_1_s1 pg_aoi21_1_s2}
+}
+
+test spacing_passes_built_oai21 {
+    spacing_test::expect_built {pg_oai21_1_s0 pg_oai21_1_s1 pg_oai21_1_s2}
 }
 
 test spacing_finds_licon_past_limit {

@@ -108,7 +108,12 @@ test virtual_synthesis_file_differs_only_in_areas {
         error "the first line of $output is '$first'"
     }
     set changed [lmap change [virtual_test::changes $input $output] {lindex $change 2}]
-    expect [llength $changed] 3
+    # The library's name, and the area of each S1 and S2 cell
+    set file [open $input]
+    set switched [regexp -all {cell \("pg_[a-z0-9_]+_s[12]"\)} [read $file]]
+    close $file
+    expect $switched 8
+    expect [llength $changed] [expr {1 + $switched}]
     expect [lindex $changed 0] "library (\"vuvia__tt_025C_1v80_virtual\") \{"
     foreach line [lrange $changed 1 end] {
         if {![regexp {^        area : [0-9.]+;$} $line]} {

@@ -31,9 +31,9 @@ module pg_aoi21_1_s0 (
     assign Y = SLEEP ? 1'bx : ~((A1&A2)|B1);
 
     specify
-        if (!SLEEP) (A1 => Y) = (0.160505, 0.104656);
-        if (!SLEEP) (A2 => Y) = (0.177312, 0.10441);
-        if (!SLEEP) (B1 => Y) = (0.158789, 0.0732462);
+        if (!SLEEP) (A1 => Y) = (0.161486, 0.105253);
+        if (!SLEEP) (A2 => Y) = (0.177703, 0.104667);
+        if (!SLEEP) (B1 => Y) = (0.158813, 0.0735104);
     endspecify
 endmodule
 

@@ -31,10 +31,10 @@ module pg_aoi21_1_s1 (
     assign Y = SLEEP ? 1'bx : ~((A1&A2)|B1);
 
     specify
-        if (!SLEEP) (A1 => Y) = (0.243355, 0.105954);
-        if (!SLEEP) (A2 => Y) = (0.273272, 0.105736);
-        if (!SLEEP) (B1 => Y) = (0.223896, 0.073788);
-        (SLEEP => Y) = 0.329297;
+        if (!SLEEP) (A1 => Y) = (0.245266, 0.106561);
+        if (!SLEEP) (A2 => Y) = (0.274175, 0.106011);
+        if (!SLEEP) (B1 => Y) = (0.224242, 0.0740487);
+        (SLEEP => Y) = 0.328345;
     endspecify
 endmodule
 

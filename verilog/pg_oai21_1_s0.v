@@ -31,9 +31,9 @@ module pg_oai21_1_s0 (
     assign Y = SLEEP ? 1'bx : ~((A1|A2)&B1);
 
     specify
-        if (!SLEEP) (A1 => Y) = (0.187518, 0.11108);
-        if (!SLEEP) (A2 => Y) = (0.175661, 0.102183);
-        if (!SLEEP) (B1 => Y) = (0.122786, 0.105011);
+        if (!SLEEP) (A1 => Y) = (0.187351, 0.110964);
+        if (!SLEEP) (A2 => Y) = (0.175828, 0.102204);
+        if (!SLEEP) (B1 => Y) = (0.122936, 0.105001);
     endspecify
 endmodule
 

@@ -31,10 +31,10 @@ module pg_oai21_1_s1 (
     assign Y = SLEEP ? 1'bx : ~((A1|A2)&B1);
 
     specify
-        if (!SLEEP) (A1 => Y) = (0.292888, 0.11237);
-        if (!SLEEP) (A2 => Y) = (0.257337, 0.102878);
-        if (!SLEEP) (B1 => Y) = (0.188923, 0.105826);
-        (SLEEP => Y) = 0.343858;
+        if (!SLEEP) (A1 => Y) = (0.292668, 0.112255);
+        if (!SLEEP) (A2 => Y) = (0.257811, 0.102906);
+        if (!SLEEP) (B1 => Y) = (0.189239, 0.105812);
+        (SLEEP => Y) = 0.343156;
     endspecify
 endmodule
 

@@ -31,10 +31,10 @@ module pg_oai21_1_s2 (
     assign Y = SLEEP ? 1'bx : ~((A1|A2)&B1);
 
     specify
-        if (!SLEEP) (A1 => Y) = (0.239573, 0.111838);
-        if (!SLEEP) (A2 => Y) = (0.215944, 0.102605);
-        if (!SLEEP) (B1 => Y) = (0.154462, 0.105493);
-        (SLEEP => Y) = 0.274428;
+        if (!SLEEP) (A1 => Y) = (0.239371, 0.111723);
+        if (!SLEEP) (A2 => Y) = (0.216247, 0.10263);
+        if (!SLEEP) (B1 => Y) = (0.154688, 0.10548);
+        (SLEEP => Y) = 0.273948;
     endspecify
 endmodule
 

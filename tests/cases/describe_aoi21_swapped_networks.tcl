@@ -18,5 +18,5 @@ cell pg_aoi21_1 {
         pmos {Y A2 n1 A1 VVDD B1 Y}
         nmos {VGND A2 n2 A1 Y B1 VGND}
     }
-    pitches {0.46 0.67 0.46}
+    pitches {0.48 0.50 0.53}
 }

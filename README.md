@@ -29,7 +29,14 @@ make check    # runs the tests and sign-off, then prints signoff/pending
 | lib/synth/ | the synthesis Liberty, whose areas are virtual; for synthesis only, never for timing sign-off |
 | verilog/ | one model per cell, with the Liberty's middle delays in its specify block |
 
-The library holds pg_nand2_1 in S0, S1 and S2, and the sleep-tie cell pg_sleeptie_1, whose output LO holds the SLEEP pins of a group that must stay awake.
+The library holds four functions, each in S0, S1 and S2, and the sleep-tie cell pg_sleeptie_1, whose output LO holds the SLEEP pins of a group that must stay awake.
+
+| cell | function | sites | hd twin |
+| --- | --- | --- | --- |
+| pg_nand2_1 | Y = !(A & B) | 4 | sky130_fd_sc_hd__nand2_1 |
+| pg_nor2_1 | Y = !(A \| B) | 4 | sky130_fd_sc_hd__nor2_1 |
+| pg_aoi21_1 | Y = !((A1 & A2) \| B1) | 6 | sky130_fd_sc_hd__a21oi_1 |
+| pg_oai21_1 | Y = !((A1 \| A2) & B1) | 6 | sky130_fd_sc_hd__o21ai_1 |
 
 `make block` places and routes the demo block of block/ with OpenROAD-flow-scripts on the sky130hd platform, our cells beside sky130_fd_sc_hd cells, into build/block/, and runs the block's own checks on it. The sign-off's routed check reads its database and GDS.
 
