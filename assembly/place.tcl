@@ -66,6 +66,19 @@ proc place::width {pitches} {
     return [expr {max($sites, $least_sites) * $frame::site}]
 }
 
+# The rows as wire::arrange reads them before anything is drawn: which
+# columns carry licons, without their heights.
+proc place::sketch {upper lower width} {
+    set sketch [dict create width $width upper $upper lower $lower nmos {cuts {}} pmos {cuts {}}]
+    foreach column [contacted $lower $upper] {
+        dict set sketch nmos cuts $column {}
+    }
+    foreach column [contacted $upper $lower] {
+        dict set sketch pmos cuts $column {}
+    }
+    return $sketch
+}
+
 # Column centres and gate edges from the left edge of the diffusion.
 proc place::positions {left pitches} {
     set x [expr {$left + [relaxed::value licon.5a] + $fet::cut / 2.0}]
@@ -97,13 +110,7 @@ proc place::logic {name body} {
 
     # Centred where the gate contacts fit, else as near the middle as they
     # do; wire::logic names the failure where they fit nowhere.
-    set sketch [dict create width $width upper $upper lower $lower nmos {cuts {}} pmos {cuts {}}]
-    foreach column $lower_contacted {
-        dict set sketch nmos cuts $column {}
-    }
-    foreach column $upper_contacted {
-        dict set sketch pmos cuts $column {}
-    }
+    set sketch [sketch $upper $lower $width]
     set centred [shape::snap [expr {($width - [span $pitches]) / 2.0}]]
     set shifts {0}
     for {set step 1} {$step * 0.005 <= $centred - $frame::edge_ndiff + 1e-6} {incr step} {

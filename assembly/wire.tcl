@@ -327,6 +327,19 @@ proc wire::candidates {gate {count 1}} {
     return $found
 }
 
+# The first of POSITIONS at which gate INDEX's contact fits beside the
+# contacts PLACED, in either style: {x style count}, or "".
+proc wire::first_fit {positions index count gates obstacles placed width} {
+    foreach x $positions {
+        foreach style {across along} {
+            if {[pad_fits $x $style $index $gates $obstacles $placed $width $count]} {
+                return [list $x $style $count]
+            }
+        }
+    }
+    return {}
+}
+
 # Place every gate contact, each with the licons that COUNTS gives it (one
 # where it gives none). A first pass from the left finds the leftmost place
 # of each, so that all fit; a second pass from the right puts each as near
@@ -336,18 +349,8 @@ proc wire::place_pads {gates obstacles width {counts {}}} {
     set leftmost {}
     for {set index 0} {$index < [llength $gates]} {incr index} {
         set count [expr {[dict exists $counts $index] ? [dict get $counts $index] : 1}]
-        set best {}
-        foreach x [lsort -real [candidates [lindex $gates $index] $count]] {
-            foreach style {across along} {
-                if {[pad_fits $x $style $index $gates $obstacles $leftmost $width $count]} {
-                    set best [list $x $style $count]
-                    break
-                }
-            }
-            if {[llength $best]} {
-                break
-            }
-        }
+        set positions [lsort -real [candidates [lindex $gates $index] $count]]
+        set best [first_fit $positions $index $count $gates $obstacles $leftmost $width]
         if {![llength $best]} {
             return {}
         }
@@ -356,23 +359,13 @@ proc wire::place_pads {gates obstacles width {counts {}}} {
     set pads {}
     for {set index [expr {[llength $gates] - 1}]} {$index >= 0} {incr index -1} {
         set count [expr {[dict exists $counts $index] ? [dict get $counts $index] : 1}]
-        set others [dict merge [dict remove $leftmost $index] $pads]
         set least [lindex [dict get $leftmost $index] 0]
-        set best {}
-        foreach x [candidates [lindex $gates $index] $count] {
-            if {$x < $least - 1e-6} {
-                continue
-            }
-            foreach style {across along} {
-                if {[pad_fits $x $style $index $gates $obstacles $others $width $count]} {
-                    set best [list $x $style $count]
-                    break
-                }
-            }
-            if {[llength $best]} {
-                break
-            }
-        }
+        set positions [lmap x [candidates [lindex $gates $index] $count] {
+            if {$x < $least - 1e-6} continue
+            set x
+        }]
+        set others [dict merge [dict remove $leftmost $index] $pads]
+        set best [first_fit $positions $index $count $gates $obstacles $others $width]
         if {![llength $best]} {
             return {}
         }

@@ -112,7 +112,7 @@ pg_oai21_1  6      15.014       sky130_fd_sc_hd__o21ai_1  5.005               3.
 
 pg_nor2_1 fits pg_nand2_1's 4 sites at a pitch of 0.46, since both its gate contacts go outward. The three-input cells have a middle gate whose contact sits between two gate lines and keeps poly.2 (0.25) from both (R3). Its 0.29 um pad then needs 0.94 um between the neighbouring gates' centres. The outer pitches are at least 0.46, so the three pitches sum to at least 1.40 um, and with the licons' diffusion at both ends (0.29) and 0.315 um of edge on each side (R15) the cell is at least 2.32 um wide, 0.02 more than 5 sites. So both take 6 sites, 2.76 um.
 
-Within 6 sites the descriptions give their own pitches. We swept sets of three pitches from 0.46 to 0.75 um and took, for each cell, the narrowest set in which every gate contact fits with room for the router and with the most second licons. pg_aoi21_1 takes 0.48, 0.50 and 0.53, and its A2 contact gets two licons. pg_oai21_1 takes 0.60, 0.65 and 0.53, and none of its contacts has room for a second.
+Within 6 sites the descriptions give their own pitches. We swept sets of three pitches from 0.46 to 0.75 um with ``tclsh doc/pitches.tcl cells/CELL.tcl``, which lists the sets in which every gate contact fits with room for the router. Of those we took the one with the most second licons, then the least sum of pitches. For pg_aoi21_1, 227 sets fit, and we took 0.48, 0.50 and 0.53, where its A2 contact gets two licons (0.50, 0.48 and 0.53 does as well). For pg_oai21_1 only 4 sets fit, none with a second licon, and we took the narrowest, 0.60, 0.65 and 0.53.
 
 Wiring
 ------
@@ -218,7 +218,7 @@ Loading the kit's combined library took 8 to 11 s in a deck of one operating poi
 The Liberty files
 =================
 
-lib/vuvia__tt_025C_1v80.lib and lib/vuvia__ss_100C_1v60.lib hold each cell with ``switch_cell_type : fine_grain``, the pg_pins VPWR, VGND, VPB, VNB and the internal VVDD (``switch_function : "SLEEP"``, ``pg_function : "VPWR"``), ``switch_pin : true`` on SLEEP and ``power_down_function : "!VPWR + VGND + SLEEP"`` on Y. Every arc from A and B carries ``when : "!SLEEP"``. S1 and S2 have an arc from SLEEP to Y with cell_rise and rise_transition, and its wake-up energy as the rise_power of Y related to SLEEP. S0 carries the same pg attributes so that a tool may swap configurations, but no SLEEP arc, because its Y does not depend on SLEEP. Leakage is given for all eight states, and cell_leakage_power is the mean of the four awake ones.
+lib/vuvia__tt_025C_1v80.lib and lib/vuvia__ss_100C_1v60.lib hold each cell with ``switch_cell_type : fine_grain``, the pg_pins VPWR, VGND, VPB, VNB and the internal VVDD (``switch_function : "SLEEP"``, ``pg_function : "VPWR"``), ``switch_pin : true`` on SLEEP and ``power_down_function : "!VPWR + VGND + SLEEP"`` on Y. Every arc from a logic input carries ``when : "!SLEEP"``, and its tables are those of the slowest side state in which Y follows that input (for B1 of pg_aoi21_1, one of A1 and A2 low). S1 and S2 have an arc from SLEEP to Y with cell_rise and rise_transition, and its wake-up energy as the rise_power of Y related to SLEEP. S0 carries the same pg attributes so that a tool may swap configurations, but no SLEEP arc, because its Y does not depend on SLEEP. Leakage is given for every state of the inputs and SLEEP, eight for a two-input cell and sixteen for a three-input one, and cell_leakage_power is the mean of the awake ones.
 
 The cells carry ``legal = "!SLEEP"`` in signoff/vuvia.toml, because Y holds no logic value while SLEEP is high (R8). signoff's logic and arcs checks then keep SLEEP low, so they do not simulate SLEEP's capacitance and energy, the wake-up arc or the sleeping leakage states. Our own tests compare each of these once with a second simulation or a hand calculation.
 
