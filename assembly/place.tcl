@@ -133,8 +133,9 @@ proc place::logic {name body} {
 
 # Left edge of the header's diffusion and its pitch, so that its drains
 # stand over the VVDD columns of the pMOS row: two VVDD columns take both
-# drains, one takes the first drain, or the second where the first would
-# put the header past the side edge.
+# drains, one takes the first drain. Site B's bypass stands over the first
+# drain, so a cell whose header would then pass the side edge is refused
+# rather than built with the bypass off VVDD.
 proc place::header {name placed} {
     variable header_pitch
     set upper [dict get $placed upper]
@@ -146,9 +147,6 @@ proc place::header {name placed} {
         1 {
             set pitch $header_pitch
             set left [expr {[lindex $vvdd 0] - $half}]
-            if {$left + 2 * $pitch + 2 * $half > $width - $frame::edge_ndiff + 1e-6} {
-                set left [expr {$left - 2 * $pitch}]
-            }
         }
         2 {
             set pitch [expr {([lindex $vvdd 1] - [lindex $vvdd 0]) / 2.0}]

@@ -11,6 +11,8 @@ namespace eval wire {
     # from our side edges. The first aoi21 with B1's contact 0.24 from the
     # edge failed abutment with npc.2.
     variable npc_edge 0.37
+    # Why the last arrangement failed
+    variable failure {}
 }
 
 proc wire::band_cut_bottom {} {
@@ -596,8 +598,6 @@ proc wire::metal {name placed plan raised} {
 # The plan, the raised nMOS landings and the gate contacts, or "" where
 # the contacts do not fit. Each nMOS landing is raised where they still fit.
 proc wire::arrange {placed} {
-    set gates [dict get $placed gates]
-    set width [dict get $placed width]
     foreach lane [lanes $placed] {
         set plan [plan $placed]
         dict set plan crossings [lmap crossing [dict get $plan crossings] {lreplace $crossing 3 3 $lane}]
@@ -628,11 +628,13 @@ proc wire::lanes {placed} {
 }
 
 proc wire::arrange_plan {placed plan} {
+    variable failure
     set gates [dict get $placed gates]
     set width [dict get $placed width]
     set raised {}
     set pads [place_pads $gates [band_obstacles $placed $plan [rising $placed $plan $raised]] $width]
     if {![llength $pads]} {
+        set failure "the gate contacts do not fit in the band"
         return {}
     }
     foreach column [landings $plan] {
@@ -643,8 +645,12 @@ proc wire::arrange_plan {placed plan} {
             set pads $tried
         }
     }
-    if {[lindex [widenings $placed [rising $placed $plan $raised]] 1] ne ""
-            || [dict get [metal_shapes $placed $plan $raised] conflict] ne ""} {
+    set conflict [lindex [widenings $placed [rising $placed $plan $raised]] 1]
+    if {$conflict eq ""} {
+        set conflict [dict get [metal_shapes $placed $plan $raised] conflict]
+    }
+    if {$conflict ne ""} {
+        set failure $conflict
         return {}
     }
 
@@ -665,7 +671,7 @@ proc wire::arrange_plan {placed plan} {
 proc wire::logic {name placed header} {
     set arranged [arrange $placed]
     if {![llength $arranged]} {
-        error "cell $name: the gate contacts do not fit in the band beside the trunks"
+        error "cell $name: $wire::failure"
     }
     dict with arranged {}
     set gates [dict get $placed gates]

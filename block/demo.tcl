@@ -103,7 +103,8 @@ for {set lane 0} {$lane < $lanes} {incr lane} {
     lappend lines [flop stage2_$lane [stage 1 $lane] [stage 2 $lane]]
     lappend lines [instance pg_sleeptie_1 tie_$lane [list LO "tie_lo\[$lane\]"]]
 
-    lassign [lrange $functions [expr {2 * ($lane % 4)}] [expr {2 * ($lane % 4) + 1}]] function pins
+    set turn [expr {$lane % ([llength $functions] / 2)}]
+    lassign [lrange $functions [expr {2 * $turn}] [expr {2 * $turn + 1}]] function pins
     foreach {name taps} $sources {
         lassign [split $name _] group configuration
         set inputs {}

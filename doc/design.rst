@@ -73,7 +73,7 @@ The VVDD columns of the logic pMOS line up with the header drains, so VVDD is tw
 Departures from the plan
 ========================
 
-Each of these came from a sign-off run of the first build and is entered in doc/design_review.rst.
+Each of these came from a sign-off run of the first build and is entered in "vuvia-header: design review table".
 
 Nwell. The plan raised the nwell to 4.27 um inside the cell, set back 0.20 um from each side edge. Two of our cells side by side then leave a notch 0.40 um wide in the merged nwell, which breaks nwell.2a (1.27 um), and the notch corner comes 0.115 um from the header pdiff. A raise that reaches the side edges would bring the nwell within 0.34 um of the ndiff of a hd cell in the upper row. So the nwell ends at hd's 4.135 um everywhere, and the header pdiff ends at 3.93 um, which makes the headers W 0.86 instead of 1.0.
 
@@ -112,7 +112,7 @@ pg_oai21_1  6      15.014       sky130_fd_sc_hd__o21ai_1  5.005               3.
 
 pg_nor2_1 fits pg_nand2_1's 4 sites at a pitch of 0.46, since both its gate contacts go outward. The three-input cells have a middle gate whose contact sits between two gate lines and keeps poly.2 (0.25) from both (R3). Its 0.29 um pad then needs 0.94 um between the neighbouring gates' centres. The outer pitches are at least 0.46, so the three pitches sum to at least 1.40 um, and with the licons' diffusion at both ends (0.29) and 0.315 um of edge on each side (R15) the cell is at least 2.32 um wide, 0.02 more than 5 sites. So both take 6 sites, 2.76 um.
 
-Within 6 sites the descriptions give their own pitches. We swept sets of three pitches from 0.46 to 0.75 um with ``tclsh doc/pitches.tcl cells/CELL.tcl``, which lists the sets in which every gate contact fits with room for the router. Of those we took the one with the most second licons, then the least sum of pitches. For pg_aoi21_1, 227 sets fit, and we took 0.48, 0.50 and 0.53, where its A2 contact gets two licons (0.50, 0.48 and 0.53 does as well). For pg_oai21_1 only 4 sets fit, none with a second licon, and we took the narrowest, 0.60, 0.65 and 0.53.
+Within 6 sites the descriptions give their own pitches. We swept sets of three pitches from 0.46 to 0.75 um with ``tclsh doc/pitches.tcl cells/CELL.tcl``, which lists the sets in which every gate contact fits with room for the router. Of those we took the one with the most second licons, then the most nMOS landings raised to two mcons, then the least sum of pitches. For pg_aoi21_1, 227 sets fit, and we took 0.48, 0.50 and 0.53, where its A2 contact gets two licons (0.50, 0.48 and 0.53 does as well). For pg_oai21_1 only 4 sets fit, none with a second licon, and we took the narrowest, 0.60, 0.65 and 0.53.
 
 Wiring
 ------
@@ -180,7 +180,7 @@ Sleep
 
 While SLEEP is high, VVDD decays and Y holds no logic value, so the Verilog model gives Y as x in every configuration. A cell that stays powered during sleep and reads Y needs an isolation cell between them, such as the kit's lpflow_inputiso cells. This holds for an S0 cell on the same SLEEP net too, since S0 is never switched off.
 
-We count a cell's leakage as the current it draws from VPWR and VPB together. In a block the tap cells tie VPB to VPWR, and a sleeping S1 or S2 cell draws almost all of its current through the n-well (C2 in doc/design_review.rst). The leakage bench of the specification's rows and the Liberty files take that sum, as the specification's rows describe it.
+We count a cell's leakage as the current it draws from VPWR and VPB together. In a block the tap cells tie VPB to VPWR, and a sleeping S1 or S2 cell draws almost all of its current through the n-well (C2 in "vuvia-header: design review table"). The leakage bench of the specification's rows and the Liberty files take that sum, as the specification's rows describe it.
 
 Waking takes time that the views show. After SLEEP falls, the header charges VVDD and Y, which at the largest load of the grid takes about ten times as long as at the middle load (C3). The Liberty files carry an arc from SLEEP to Y over the slew and load grid, and the Verilog models a path delay from SLEEP. The datasheets of step 6 will give the wake-up at the largest load.
 
@@ -191,9 +191,9 @@ The harness in char/ writes one ngspice deck for each cell and corner, around th
 
 Each deck sweeps the grid of the cell's hd twin inside one ``.control`` section: hd's seven slews and the twin's seven loads at that corner, which for sky130_fd_sc_hd__nand2_1 are 0.01 to 1.5 ns and 0.0005 to 0.1666 pF at tt, and 0.01 to 5 ns and 0.0005 to 0.3197 pF at ss. Inputs are straight ramps whose 20 to 80 % time is the slew. Delays are taken at 50 %, slews from 20 to 80 %, as in hd. One transient gives both edges of a point: the input rises, the output settles, the input falls. For each input we take the side states in which the output follows it, simulate each at the middle point, and sweep the grid for the slowest one. NAND2 has one such state per input. The wake-up arc is swept the same way over the input states that make Y rise.
 
-The largest time step is 1 % of the input ramp plus 20 kOhm times the load. Halving it moves the middle delays of pg_nand2_1_s1 by less than 0.5 ps (test char_step_halved). Each edge gets 0.6 ns, two ramps and 150 kOhm times the load to settle, and the harness refuses a point whose output is then more than 2 % of VDD from its rail. The first characterisation of the new functions had 0.3 ns, and pg_oai21_1_s1 at ss, whose output rises through the header and two pull-ups in series, stood 8 % short of VPWR at the least load, so the harness refused it.
+The largest time step is 1 % of the input ramp plus 20 kOhm times the load. Halving it moves the middle delays of pg_nand2_1_s1 by less than 0.5 ps (test char_step_halved). Each edge gets 0.6 ns, two ramps and 150 kOhm times the load to settle, and the harness refuses a point whose output is then more than 2 % of VDD from its rail. The first ``make lib`` of the new functions had 0.3 ns, and the harness refused pg_oai21_1_s1 at ss, whose output rises through the header and two pull-ups in series: at the least slew and load it stood at 1.471 V after its rise, 8 % short of VPWR.
 
-Where an input toggles and the output stays, the input's rise and its fall each get a transient of their own, from the operating point of the state before the edge. pg_aoi21_1's B1 with A1 and A2 high leaves n1 floating. From rest n1 stands high and dumps its charge when B1 falls, while in one transient the fall found n1 where the rise had left it, at 0 V. The energy of the two edges differed by 2.2 fJ, and signoff's arcs check, which starts every edge from rest, failed it (R22 in doc/design_review.rst). SLEEP keeps one transient for both edges, because its fall from rest would be a wake-up.
+Where an input toggles and the output stays, the input's rise and its fall each get a transient of their own, from the operating point of the state before the edge. pg_aoi21_1's B1 with A1 and A2 high leaves n1 floating. From rest n1 stands high and dumps its charge when B1 falls, while in one transient the fall found n1 where the rise had left it, at 0 V. In the first sign-off run of the new functions, the two edges' energies summed to -0.019 fJ at the least slew and load, against 2.23 fJ from signoff's arcs check, which starts every edge from rest, and the check failed (R22 in "vuvia-header: design review table"). SLEEP keeps one transient for both edges, because its fall from rest would be a wake-up.
 
 The figures come from the same transients and from operating points.
 
@@ -336,7 +336,7 @@ The table gives pg_nand2_1 beside sky130_fd_sc_hd__nand2_1 at the middle point o
      - 2268
      -
 
-At tt, S1 adds 40 % to d and S2 19 %, almost all of it on the rising edge, which goes through the header. The falling edges of the three configurations lie within 2 ps of each other. S0 is 5 % faster than hd's nand2_1, because its pull-ups are SVT. The same SVT pull-ups make S0 leak 119 times as much as hd's nand2_1 at tt, where hd's hvt pull-ups leak almost nothing. Asleep, S1 and S2 draw 1.24 pW, 0.49 % of S0's, and nearly all of that is the gate-induced drain leakage of the pull-ups with A and B high, which the headers do not cut (R19 in doc/design_review.rst). At ss, at 100 C, S0 leaks less than hd's nand2_1.
+At tt, S1 adds 40 % to d and S2 19 %, almost all of it on the rising edge, which goes through the header. The falling edges of the three configurations lie within 2 ps of each other. S0 is 5 % faster than hd's nand2_1, because its pull-ups are SVT. The same SVT pull-ups make S0 leak 119 times as much as hd's nand2_1 at tt, where hd's hvt pull-ups leak almost nothing. Asleep, S1 and S2 draw 1.24 pW, 0.49 % of S0's, and nearly all of that is the gate-induced drain leakage of the pull-ups with A and B high, which the headers do not cut (R19 in "vuvia-header: design review table"). At ss, at 100 C, S0 leaks less than hd's nand2_1.
 
 The specification's rows bind the sleep leakage of S1 and S2 over that of S0, each the mean over input states with SLEEP high. ``signoff sim signoff/vuvia.toml leakage --corner tt`` gives 0.00492 for S1 and 0.00493 for S2, against a bound of 1.0.
 
@@ -410,9 +410,9 @@ The demo block
 
 The demo block shows the cells placed and routed in a real block beside sky130_fd_sc_hd cells. block/demo.v is written by block/demo.tcl. It has eight lanes, and each lane holds six gates of one function: S0, S1 and S2 in a sleeping group and again in an always-on group. The four functions take two lanes each, so all twelve gates appear four times. Three stages of hd flip-flops feed them, and their outputs are captured in hd flip-flops and folded through hd XOR gates into one output flip-flop a lane. The port ``sleep`` drives the sleeping group's SLEEP pins through a tree of nine hd buffers, and each sleeping gate reaches its capture flip-flop only through a sky130_fd_sc_hd__lpflow_inputiso0p_1 on the same tree. One pg_sleeptie_1 a lane holds the SLEEP pins of the always-on group low.
 
-``make block`` runs OpenROAD-flow-scripts on the sky130hd platform from scratch in build/block/flow, with block/config.mk. Our site LEF, the built LEF, GDS and tt Liberty of every row cell are added to the platform's (ADDITIONAL_LEFS, ADDITIONAL_GDS, ADDITIONAL_LIBS), and ADDITIONAL_SITES = pgdbl gives the pgdbl rows over the unithd rows. The kit's tap cells, fill cells and power grid are the platform's own, OR_SEED is 7 and NUM_CORES is what ``nproc`` gives. Yosys is skipped because the netlist is already mapped. A second run in another folder gave the same database at every step.
+``make block`` runs OpenROAD-flow-scripts on the sky130hd platform from scratch in build/block/flow, with block/config.mk. Our site LEF, the built LEF, GDS and tt Liberty of every row cell are added to the platform's (ADDITIONAL_LEFS, ADDITIONAL_GDS, ADDITIONAL_LIBS), and ADDITIONAL_SITES = pgdbl gives the pgdbl rows over the unithd rows. The kit's tap cells, fill cells and power grid are the platform's own, OR_SEED is 7 and NUM_CORES is what ``nproc`` gives. Yosys is skipped because the netlist is already mapped. The final DEF of the block came out the same, apart from its header lines, in the five runs we made of it on this machine, four of them in clean clones and one of those on 2 cores.
 
-Three hooks keep the block as written. After synthesis, block/keep.tcl marks the pg gates, the sleep ties, the isolation cells, the sleep tree's buffers and the nets between them dont_touch. Without it global placement removed all nine sleep buffers, and the resizer is free to swap S0, S1 and S2, which share one footprint and function. Around the power grid, block/pdn_before.tcl takes the pgdbl rows out and block/pdn_after.tcl puts them back (R21 in doc/design_review.rst). pdngen lays each met1 followpin by the orientation of the row under it, so with the pgdbl rows present it put VDD on every second VGND line. It also skips dont_touch instances when it connects supplies, so the hooks lift the marks for that step.
+Three hooks keep the block as written. After synthesis, block/keep.tcl marks the pg gates, the sleep ties, the isolation cells, the sleep tree's buffers and the nets between them dont_touch. Without it global placement removed all nine sleep buffers, and the resizer is free to swap S0, S1 and S2, which share one footprint and function. Around the power grid, block/pdn_before.tcl takes the pgdbl rows out and block/pdn_after.tcl puts them back (R21 in "vuvia-header: design review table"). pdngen lays each met1 followpin by the orientation of the row under it, so with the pgdbl rows present it put VDD on every second VGND line. It also skips dont_touch instances when it connects supplies, so the hooks lift the marks for that step.
 
 After the flow, ``make block`` runs the block's own checks and stops on any failure.
 
@@ -448,7 +448,7 @@ flow stages            synth 2.0 s, floorplan 5.7 s, place 10.8 s, cts 5.2 s, ro
 flow wall time         91 s, as ``make block`` printed it
 =====================  ==============================================================
 
-The wall time holds ORFS's own start-up for each stage, which the stage times leave out. At a 5 ns clock the block meets timing at tt with 2.88 ns of setup slack and 0.44 ns of hold slack, by the flow's 6_finish.rpt of the same run. block/constraint.sdc gives only the clock and input and output delays of 20 % of the period, and the flow times with our tt Liberty beside the platform's. signoff's routed check passes on it: the block uses every row cell as drawn, Magic's and KLayout's DRC find nothing, and its LVS matches 3411 devices.
+The wall time holds ORFS's own start-up for each stage, which the stage times leave out. At a 5 ns clock the block meets timing at tt with 2.88 ns of setup slack and 0.44 ns of hold slack, by the flow's 6_finish.rpt of the same run. block/constraint.sdc gives only the clock and input and output delays of 20 % of the period, and the flow times with our tt Liberty beside the platform's. signoff's routed check passes on it: the block uses every row cell as drawn, Magic's and KLayout's DRC find nothing, and its LVS matches 3387 devices.
 
 .. image:: images/block.png
    :alt: the routed demo block

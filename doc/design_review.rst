@@ -22,16 +22,16 @@ Findings
      - header poly 0.115 um above the logic poly where the gates share x
      - blocker
      - header pdiff from 3.07 um, so its poly starts 0.25 um above the logic poly at 2.67 um
-     - the sign-off run's drc (kit KLayout deck and Magic's full rules) passes on S0, S1 and S2; doc/design.rst gives the stack as drawn. The relaxed audit comes in step 5.
+     - the sign-off run's drc (kit KLayout deck and Magic's full rules) passes on S0, S1 and S2; "vuvia-header: design of the cells" gives the stack as drawn. The relaxed audit comes in step 5.
    * - R2
      - nMOS poly 0.19 um from hd poly in the row below
      - minor
      - ndiff from 0.255 um, poly from 0.105 um
-     - the sign-off run's abutment, where each cell meets itself and others across both VGND rails, and the sign-off run's routed check, whose Magic and KLayout DRC pass on the demo block with 56 pg cells in rows beside hd rows (doc/design.rst, "The demo block")
+     - the sign-off run's abutment, where each cell meets itself and others across both VGND rails, and the sign-off run's routed check, whose Magic and KLayout DRC pass on the demo block with 56 pg cells in rows beside hd rows ("vuvia-header: design of the cells", "The demo block")
    * - R3
      - an inner gate's contact pad 0.24 um from its neighbours at a 0.46 pitch
      - major
-     - the inner contact keeps poly.2 from both neighbouring gate lines, which takes 0.48 of gate pitch around it if it sits on its gate, or 0.46 on one side where it leans to the other; cells whose contacts all go outward take 0.46 (R15). pg_aoi21_1 (A1 inner) and pg_oai21_1 (A1 inner) place the contact by assembly/wire.tcl's search, and both take 6 sites, the fewest that hold it (doc/design.rst, "The first-release functions")
+     - the inner contact keeps poly.2 from both neighbouring gate lines, which takes 0.48 of gate pitch around it if it sits on its gate, or 0.46 on one side where it leans to the other; cells whose contacts all go outward take 0.46 (R15). pg_aoi21_1 (A1 inner) and pg_oai21_1 (A1 inner) place the contact by assembly/wire.tcl's search, and both take 6 sites, the fewest that hold it ("vuvia-header: design of the cells", "The first-release functions")
      - the sign-off run's drc (kit KLayout deck and Magic's full rules) and abutment pass on pg_aoi21_1 and pg_oai21_1 in S0, S1 and S2. Test wire_pad_fits_refuses_past_poly_spacing refuses a contact 5 nm closer to a neighbouring gate line than poly.2 allows. The relaxed audit comes in step 5.
    * - R4
      - the description check accepted rows whose gate orders differ
@@ -61,7 +61,7 @@ Findings
    * - R9
      - gmin sets sleep leakage and the sleeping VVDD
      - minor
-     - one set of simulator options in the configuration's [spice], read by the harness, the benches and signoff, with gmin 1e-18, because at 1e-15 the sleep leakage of S1 with A and B low is still 18 % above its value at 1e-18 (doc/design.rst, Characterisation)
+     - one set of simulator options in the configuration's [spice], read by the harness, the benches and signoff, with gmin 1e-18, because at 1e-15 the sleep leakage of S1 with A and B low is still 18 % above its value at 1e-18 ("vuvia-header: design of the cells", "Characterisation")
      - test char_gmin: no sleeping state of S1 or S2 at tt moves by more than 1.2 % when gmin drops from 1e-18 to 1e-21
    * - R10
      - hd load grids differ by function
@@ -124,15 +124,15 @@ Findings
      - block/pdn_before.tcl takes the pgdbl rows out while the platform's grid is built, and block/pdn_after.tcl puts them back
      - block/rows.tcl judges the rails under every pg cell of the routed block; test block_rows_fails_a_grid_built_over_pgdbl_rows keeps the failing grid as a case
    * - R22
-     - the internal energy of B1 of pg_aoi21_1 where Y stays low (A1 and A2 high) came out -0.019 fJ for rise plus fall, where signoff's arcs check, which starts each edge from its operating point, gave 2.23 fJ. B1 leaves n1 floating, and the harness's fall started where its rise had left n1 at 0 V, while at rest n1 stands high and dumps its charge when B1 falls.
+     - in the first sign-off run of the three functions, the internal energy of B1 of pg_aoi21_1 where Y stays low (A1 and A2 high) came out -0.019 fJ for rise plus fall at the least slew and load, where signoff's arcs check, which starts each edge from its operating point, gave 2.23 fJ. B1 leaves n1 floating, and the harness's fall started where its rise had left n1 at 0 V, while at rest n1 stands high and dumps its charge when B1 falls.
      - major
      - char/deck.tcl gives the fall of an input that leaves the output where it is a transient of its own, from the operating point with the input high. SLEEP keeps one transient, because its fall from rest would be a wake-up.
      - the first sign-off run of the three functions failed arcs on B1 of pg_aoi21_1 at tt and ss in all three configurations (6 items); the sign-off run's arcs passes all 484 items now
    * - R23
      - a gate contact under met1 of its own cell cannot be reached: the first demo block with pg_aoi21_1, whose Y crossed the band in met1 over B1's contact, stopped in global routing with "No access point" for B1 of four instances
      - major
-     - assembly/wire.tcl places each gate contact so that an mcon at one of its ends keeps the kit's m1.2 from the cell's met1 in the band, and moves a met1 crossing to a lane along a side edge where the contacts do not fit under its pMOS landing
-     - ``make block`` routes the block with every pg cell; tests wire_pad_fits_refuses_metal_at_both_ends and wire_pad_fits_at_metal_spacing_from_one_end
+     - assembly/wire.tcl places each gate contact so that the met1 of an mcon anywhere on its li1 keeps the kit's m1.2 from the cell's met1 in the band, and moves a met1 crossing to a lane along a side edge where the contacts do not fit under its pMOS landing. A second block, whose rule asked for one such place at one end of the contact, failed global routing the same way.
+     - ``make block`` routes the block with every pg cell; tests wire_pad_fits_at_kit_metal_spacing_right and wire_pad_fits_refuses_past_kit_metal_spacing_right, and their _left and two-licon variants
    * - R24
      - Magic writes NPC 0.1 around a poly licon, and hd's NPC reaches its side edges, so a gate contact 0.24 um from a side edge failed npc.2 (0.27) against hd cells in abutment, 23 times
      - minor
@@ -141,7 +141,7 @@ Findings
    * - C1
      - an S0 gate read by a sleeping S1 or S2 gate draws microamps through its whole sleep
      - major
-     - a cell that stays powered during sleep, S0 on the same SLEEP net included, reads a pg output only through an isolation cell; doc/design.rst says so. block/isolation.tcl finds every switchable output that reaches a powered input unisolated in a mapped netlist.
+     - a cell that stays powered during sleep, S0 on the same SLEEP net included, reads a pg output only through an isolation cell; "vuvia-header: design of the cells" says so. block/isolation.tcl finds every switchable output that reaches a powered input unisolated in a mapped netlist.
      - bench sleep_crowbar, below; block/isolation.tcl on the demo block's final netlist in ``make block``, and its cases in tests/test_block.tcl (an S1 output into a flip-flop, into an S0 cell, into another sleep domain, and an isolation cell on the wrong domain, each failing)
    * - C2
      - sleep leakage counted at VPWR alone misses the n-well current through VPB

@@ -1,5 +1,5 @@
-# Prints the table of doc/design.rst that sets each configuration of a
-# function beside its hd twin, at each corner:
+# Prints the table of "vuvia-header: design of the cells" that sets each
+# configuration of a function beside its hd twin, at each corner:
 #   tclsh doc/figures.tcl pg_nand2_1
 # Figures come from lib/ and from the kit's Liberty of the same corner.
 

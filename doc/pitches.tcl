@@ -1,7 +1,8 @@
 # Prints, for a three-gate description, the pitch sets of the sweep in
-# doc/design.rst ("The first-release functions") that fit the cell's gate
-# contacts, with the number of contacts that take two licons, the number
-# of raised nMOS landings and the sum of the pitches:
+# "vuvia-header: design of the cells" ("The first-release functions")
+# that fit the cell's gate contacts, with the number of contacts that take
+# two licons, the number of raised nMOS landings and the sum of the
+# pitches, in that order of preference:
 #   tclsh doc/pitches.tcl cells/pg_aoi21_1.tcl
 # The rows are tried centred and 0.05 and 0.1 um to either side, where
 # place::logic tries every 5 nm step, so a set that fits here fits there.

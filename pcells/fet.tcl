@@ -48,12 +48,6 @@ proc fet::check_width {device name width contacted} {
     }
 }
 
-# Width of the diffusion of fingers gates at the contacted pitch.
-proc fet::diffusion_width {fingers pitch} {
-    variable cut
-    return [expr {2 * ([relaxed::value licon.5a] + $cut / 2.0) + $fingers * $pitch}]
-}
-
 # Draw device NAME with nf fingers at the contacted pitch, diffusion
 # lower-left at (x, y). contacted lists the columns (0 to nf) that get licons.
 # Returns a dict: columns (x centres), gates (x of each gate's left edge),
@@ -196,6 +190,10 @@ proc fet::row {device name columns gates widths y contacted} {
             }
         }
         if {$index > 0} {
+            set space [expr {$gate - [lindex $gates [expr {$index - 1}]] - $length}]
+            if {$space < [relaxed::value poly.2] - 1e-6} {
+                error "fet: $name gates [expr {$index - 1}] and $index stand [format %.3f $space] um apart, under poly.2"
+            }
             set before [lindex $widths [expr {$index - 1}]]
             set width [lindex $widths $index]
             if {$before != $width} {

@@ -54,6 +54,8 @@ if {[catch {
         narrow_at          nfet_01v8 {0.3 0.76} {0.455} {0.65} {0 1}
         narrow_second      nfet_01v8 {0.3 0.76 1.3} {0.455 0.98} {1.0 0.64} {0 1}
         narrow_first       nfet_01v8 {0.3 0.76 1.3} {0.455 0.98} {0.64 1.0} {1 2}
+        poly2_past         nfet_01v8 {0.3 0.7 1.3} {0.455 0.85}  {0.65 0.65} {0 2}
+        poly2_at           nfet_01v8 {0.3 0.7 1.3} {0.455 0.855} {0.65 0.65} {0 2}
     } {
         if {[catch {fet::row $device MR_$case $columns $gates $widths $y $contacted} message]} {
             puts "result $case refused $message"

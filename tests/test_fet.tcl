@@ -160,6 +160,17 @@ test fet_row_contacted_column_at_two_licons {
     expect [fet_test::row narrow_at] accepted
 }
 
+# Gates at 0.455 and 0.85 over an uncontacted column stand 0.245 apart,
+# under poly.2; at 0.855, 0.25.
+test fet_row_refuses_gates_past_poly2 {
+    expect [fet_test::row poly2_past] \
+        "fet: MR_poly2_past gates 0 and 1 stand 0.245 um apart, under poly.2"
+}
+
+test fet_row_gates_at_poly2 {
+    expect [fet_test::row poly2_at] accepted
+}
+
 # A column between W 1.0 and W 0.64 takes the narrower, in either order.
 test fet_row_refuses_narrow_second_finger {
     expect [fet_test::row narrow_second] \

@@ -409,10 +409,14 @@ test place_header_one_column_first_drain {
 }
 
 # VVDD at 1.38: a header from 1.235 would end at 2.445, past 1.525.
-test place_header_one_column_second_drain {
+# A mirrored pg_nor2_1, whose VVDD column stands at the right end: the
+# header over it would pass the side edge, and under its second drain site
+# B's bypass would miss VVDD, so it is refused.
+test place_header_refuses_vvdd_at_right_end {
     set placed [wire_test::placed {Y B n1 A VVDD} {VGND B Y A VGND} {0 2} {0 1 2} \
         {0.46 0.92 1.38} {0.615 1.075} 1.84]
-    expect [place::header pg_test $placed] {0.315 0.46}
+    expect [refusal {place::header pg_test $placed}] \
+        "cell pg_test: the header over the VVDD columns would reach past 0.315 um from a side edge"
 }
 
 test place_header_refuses_close_columns {
@@ -448,4 +452,16 @@ test place_header_refuses_three_columns {
         {0.46 0.92 1.38 1.84} {0.615 1.075 1.535} 2.3]
     expect [refusal {place::header pg_test $placed}] \
         "cell pg_test: the pMOS row has 3 VVDD columns; the header joins one or two"
+}
+
+# Rows whose gate contacts fit but whose nMOS columns 0 and 1, both plain
+# and 0.46 apart, would widen at the same licon: the arrangement fails with
+# that reason, not with the contacts'.
+test wire_arrange_names_widening_clash {
+    set placed [wire_test::placed {VVDD A Y B VVDD} {X A Y B VGND} {0 1 2} {0 1 2} \
+        {0.46 0.92 1.38} {0.615 1.075} 1.84]
+    expect [dict size [wire::place_pads {0.615 1.075} {} 1.84]] 2
+    expect [wire::arrange $placed] {}
+    expect $wire::failure \
+        "nMOS columns 0 and 1 stand 0.460 um apart and both need li1 around their low licon, which leaves less than li.3 between them (R18)"
 }
