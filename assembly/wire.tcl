@@ -119,12 +119,13 @@ proc wire::plan {placed} {
                 set found [list $net straight $p $q]
                 break
             }
-            set between [range [expr {min($p, $q) + 1}] [expr {max($p, $q)}]]
-            if {![dict exists $nmos_cuts $p] && [free $nmos_cuts $between]} {
+            set from [expr {min($p, $q) + 1}]
+            set to [expr {max($p, $q)}]
+            if {![dict exists $nmos_cuts $p] && [free $nmos_cuts $from $to]} {
                 set found [list $net down $p $q]
                 break
             }
-            if {![dict exists $pmos_cuts $q] && [free $pmos_cuts $between]} {
+            if {![dict exists $pmos_cuts $q] && [free $pmos_cuts $from $to]} {
                 set found [list $net up $p $q]
                 break
             }
@@ -139,16 +140,9 @@ proc wire::plan {placed} {
     return [dict create trunks $trunks crossings $crossings bridges $bridges]
 }
 
-proc wire::range {from to} {
-    set values {}
-    for {set value $from} {$value < $to} {incr value} {
-        lappend values $value
-    }
-    return $values
-}
-
-proc wire::free {cuts columns} {
-    foreach column $columns {
+# Whether the columns from FROM up to TO, TO left out, carry no licons.
+proc wire::free {cuts from to} {
+    for {set column $from} {$column < $to} {incr column} {
         if {[dict exists $cuts $column]} {
             return 0
         }
@@ -226,24 +220,11 @@ proc wire::band_obstacles {placed plan tops {raised {}}} {
     return $obstacles
 }
 
-# A gate contact: count licons in a row from x, style across (poly
-# licon.8a past the end cuts to left and right) or along (licon.8a above
-# and below). Returns its poly and li1 spans in x.
+# The poly and li1 spans in x of a gate contact of count licons from x in
+# the band, drawn as fet::poly_contact draws it.
 proc wire::pad_shape {x style gate {count 1}} {
-    set end [expr {$x + [span $count]}]
-    if {$style eq "across"} {
-        set past [relaxed::value licon.8a]
-    } else {
-        set past [relaxed::value licon.8]
-    }
-    set poly [list [expr {min($gate, $x - $past)}] [expr {max($gate + $fet::length, $end + $past)}]]
-    set li [list [expr {$x - $fet::li_around}] [expr {$end + $fet::li_around}]]
-    return [list $poly $li]
-}
-
-# Width of count licons in a row at our spacing
-proc wire::span {count} {
-    return [expr {$count * $fet::cut + ($count - 1) * [relaxed::value licon.2]}]
+    lassign [fet::poly_contact_shape $x [band_cut_bottom] $count $gate [expr {$gate + $fet::length}] $style] poly li
+    return [list [lmap index {0 2} {lindex $poly $index}] [lmap index {0 2} {lindex $li $index}]]
 }
 
 proc wire::apart {a b} {
@@ -266,7 +247,7 @@ proc wire::pad_fits {x style index gates obstacles placed width {count 1}} {
     if {[lindex $li 0] < $li_space / 2.0 - 1e-6 || [lindex $li 1] > $width - $li_space / 2.0 + 1e-6} {
         return 0
     }
-    if {$x < $npc_edge - 1e-6 || $x + [span $count] > $width - $npc_edge + 1e-6} {
+    if {$x < $npc_edge - 1e-6 || $x + [fet::contact_span $count] > $width - $npc_edge + 1e-6} {
         return 0
     }
     foreach other $gates position [lsearch -all $gates *] {
@@ -291,22 +272,22 @@ proc wire::pad_fits {x style index gates obstacles placed width {count 1}} {
     set access [list [expr {[lindex $li 0] - [relaxed::value m1.4]}] [expr {[lindex $li 1] + [relaxed::value m1.4]}]]
     foreach obstacle $obstacles {
         lassign $obstacle x1 x2 top
-        if {$top eq "metal" && [apart $access [list $x1 $x2]] < [relaxed::kit m1.2] - 1e-6} {
-            return 0
+        switch -- $top {
+            metal {
+                set span $access
+                set needed [relaxed::kit m1.2]
+            }
+            band {
+                set span $li
+                set needed $li_space
+            }
+            default {
+                set span $li
+                set rise [expr {$pad_bottom - $top}]
+                set needed [expr {sqrt(max(0.0, $li_space ** 2 - $rise ** 2))}]
+            }
         }
-    }
-    foreach obstacle $obstacles {
-        lassign $obstacle x1 x2 top
-        if {$top eq "metal"} {
-            continue
-        }
-        if {$top eq "band"} {
-            set needed $li_space
-        } else {
-            set rise [expr {$pad_bottom - $top}]
-            set needed [expr {sqrt(max(0.0, $li_space ** 2 - $rise ** 2))}]
-        }
-        if {[apart $li [list $x1 $x2]] < $needed - 1e-6} {
+        if {[apart $span [list $x1 $x2]] < $needed - 1e-6} {
             return 0
         }
     }
@@ -316,7 +297,7 @@ proc wire::pad_fits {x style index gates obstacles placed width {count 1}} {
 # Candidate positions of the first cut of one gate's contact, on the 5 nm
 # grid within reach of the gate, nearest the gate's middle first.
 proc wire::candidates {gate {count 1}} {
-    set middle [shape::snap [expr {$gate + $fet::length / 2.0 - [span $count] / 2.0}]]
+    set middle [shape::snap [expr {$gate + $fet::length / 2.0 - [fet::contact_span $count] / 2.0}]]
     set found {}
     for {set step 0} {$step <= 160} {incr step} {
         foreach sign {1 -1} {
@@ -683,27 +664,11 @@ proc wire::logic {name placed header} {
     set pins [dict merge [metal $name $placed $plan $raised] $pins]
 
     # Gate contacts
-    set bottom [band_cut_bottom]
     set upper [dict get $placed upper]
     dict for {index pad} $pads {
         lassign $pad x style count
         set gate [lindex $gates $index]
-        lassign [pad_shape $x $style $gate $count] poly
-        set cut $fet::cut
-        if {$style eq "across"} {
-            set y1 [expr {$bottom - [relaxed::value licon.8]}]
-            set y2 [expr {$bottom + $cut + [relaxed::value licon.8]}]
-        } else {
-            set y1 [expr {$bottom - [relaxed::value licon.8a]}]
-            set y2 [expr {$bottom + $cut + [relaxed::value licon.8a]}]
-        }
-        shape::paint poly [lindex $poly 0] $y1 [lindex $poly 1] $y2
-        for {set cuts 0} {$cuts < $count} {incr cuts} {
-            set left [expr {$x + $cuts * ($cut + [relaxed::value licon.2])}]
-            shape::paint polycont $left $bottom [expr {$left + $cut}] [expr {$bottom + $cut}]
-        }
-        set li [list [expr {$x - $fet::li_around}] $bottom [expr {$x + [span $count] + $fet::li_around}] [expr {$bottom + $cut}]]
-        shape::fill li $li
+        lassign [fet::poly_contact $x [band_cut_bottom] $count $gate [expr {$gate + $fet::length}] $style] - li
         dict set pins [lindex $upper [expr {2 * $index + 1}]] $li
     }
     return [dict create pins $pins raised $raised plan $plan]

@@ -4,6 +4,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root assembly describe.tcl]
+source [file join $root assembly label.tcl]
 
 namespace eval leakage {
     variable generator benches/leakage.tcl
@@ -30,12 +31,21 @@ proc leakage::states {inputs} {
     return $states
 }
 
+# Nets of one instance in the cells' port order, as the layout labels it.
+proc leakage::connections {inputs levels tag} {
+    set nets [dict create SLEEP sleep VGND 0 VNB 0 VPB vpb_$tag VPWR vpwr_$tag Y y_$tag]
+    foreach input $inputs level $levels {
+        dict set nets $input $level
+    }
+    return [lmap port [label::order $inputs] {dict get $nets $port}]
+}
+
 proc leakage::instances {name inputs} {
     set lines [list "" "* $name"]
     foreach configuration {s0 s1 s2} {
         dict for {state levels} [states $inputs] {
             set tag ${name}_${configuration}_$state
-            lappend lines "x$tag $levels sleep 0 0 vpb_$tag vpwr_$tag y_$tag ${name}_$configuration" \
+            lappend lines "x$tag [connections $inputs $levels $tag] ${name}_$configuration" \
                 "vpwr_$tag vpwr_$tag 0 {vdd}" \
                 "vpb_$tag vpb_$tag 0 {vdd}"
         }

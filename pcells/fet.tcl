@@ -115,26 +115,49 @@ proc fet::draw {device name x y width fingers contacted pitch} {
 }
 
 # A row of count poly licons from (x, y), their lower-left, at our spacing.
-# The poly pad runs licon.8a past the end cuts and licon.8 above and below,
-# and reaches over the gate lines from left to right; li1 runs li.5 past
-# the end cuts. Returns the poly pad and the li1 box as {x1 y1 x2 y2}.
-proc fet::poly_contact {x y count left right} {
+# The poly pad runs licon.8a past the end cuts on two opposite sides, to
+# left and right (style across) or above and below (style along), licon.8
+# on the other two, and reaches over the gate lines from left to right;
+# li1 runs li.5 past the end cuts. Returns the poly pad and the li1 box as
+# {x1 y1 x2 y2}, without drawing them.
+proc fet::poly_contact_shape {x y count left right {style across}} {
     variable cut
     variable li_around
-    set step [expr {$cut + [relaxed::value licon.2]}]
-    set end [expr {$x + ($count - 1) * $step + $cut}]
-    set past [relaxed::value licon.8a]
-    set pad [relaxed::value licon.8]
-    set poly [list [expr {min($left, $x - $past)}] [expr {$y - $pad}] \
-        [expr {max($right, $end + $past)}] [expr {$y + $cut + $pad}]]
+    set end [expr {$x + [contact_span $count]}]
+    if {$style eq "across"} {
+        set sides [relaxed::value licon.8a]
+        set ends [relaxed::value licon.8]
+    } elseif {$style eq "along"} {
+        set sides [relaxed::value licon.8]
+        set ends [relaxed::value licon.8a]
+    } else {
+        error "fet: no contact style '$style'; the styles are across and along"
+    }
+    set poly [list [expr {min($left, $x - $sides)}] [expr {$y - $ends}] \
+        [expr {max($right, $end + $sides)}] [expr {$y + $cut + $ends}]]
+    set li [list [expr {$x - $li_around}] $y [expr {$end + $li_around}] [expr {$y + $cut}]]
+    return [list $poly $li]
+}
+
+# Width of count licons in a row at our spacing
+proc fet::contact_span {count} {
+    variable cut
+    return [expr {$count * $cut + ($count - 1) * [relaxed::value licon.2]}]
+}
+
+# Draw the contact of fet::poly_contact_shape and return its shape.
+proc fet::poly_contact {x y count left right {style across}} {
+    variable cut
+    set shape [poly_contact_shape $x $y $count $left $right $style]
+    lassign $shape poly li
     shape::fill poly $poly
+    set step [expr {$cut + [relaxed::value licon.2]}]
     for {set index 0} {$index < $count} {incr index} {
         set start [expr {$x + $index * $step}]
         shape::paint polycont $start $y [expr {$start + $cut}] [expr {$y + $cut}]
     }
-    set li [list [expr {$x - $li_around}] $y [expr {$end + $li_around}] [expr {$y + $cut}]]
     shape::fill li $li
-    return [list $poly $li]
+    return $shape
 }
 
 # A row of single-finger devices at the columns' x centres, each gate

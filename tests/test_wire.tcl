@@ -465,3 +465,20 @@ test wire_arrange_names_widening_clash {
     expect $wire::failure \
         "nMOS columns 0 and 1 stand 0.460 um apart and both need li1 around their low licon, which leaves less than li.3 between them (R18)"
 }
+
+# A contact of one licon at 1.0 on a gate at 1.01: across, poly runs
+# licon.8a (0.10) past the cut to the sides and licon.8 (0.06) above and
+# below; along, the other way round.
+test fet_poly_contact_shape_styles {
+    foreach style {across along} {
+        lappend shapes [lmap box [fet::poly_contact_shape 1.0 1.115 1 1.01 1.16 $style] {
+            lmap value $box {format %.3f $value}
+        }]
+    }
+    expect $shapes {{{0.900 1.055 1.270 1.345} {0.920 1.115 1.250 1.285}} {{0.940 1.015 1.230 1.385} {0.920 1.115 1.250 1.285}}}
+}
+
+test fet_poly_contact_shape_refuses_unknown_style {
+    expect [refusal {fet::poly_contact_shape 1.0 1.115 1 1.01 1.16 sideways}] \
+        "fet: no contact style 'sideways'; the styles are across and along"
+}
