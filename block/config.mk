@@ -23,8 +23,16 @@ export PLACE_DENSITY = 0.55
 export OR_SEED = 7
 export NUM_CORES := $(shell nproc)
 
-# Without dont_touch marks global placement removes the sleep buffers, and
-# the resizer may swap S0, S1 and S2, which share one footprint and function.
+# S0, S1 and S2 share one footprint and function, so the resizer would swap
+# them as sizes of one cell. dont_use keeps every configuration as written
+# and still lets the resizer buffer the nets of the pg cells.
+export DONT_USE_CELLS += $(VUVIA_CELLS)
+# dont_use does not stop repair_timing from cloning a pg gate that drives a
+# critical net (test block_cloning_copies_pg_gates_unless_skipped).
+export SKIP_GATE_CLONING = 1
+
+# Without dont_touch marks global placement removes the sleep buffers and
+# the resizer buffers the outputs of sleeping pg cells.
 export POST_SYNTH_TCL = $(VUVIA_ROOT)/block/keep.tcl
 
 # pdngen would lay VDD followpins on the VGND rails of pgdbl rows.

@@ -12,64 +12,19 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root block netlist.tcl]
 
 namespace eval isolation {
-    variable parent [dict create]
+    variable connection
 }
-
-# Nets joined by assign statements
 
 proc isolation::find {net} {
-    variable parent
-    while {[dict exists $parent $net]} {
-        set net [dict get $parent $net]
-    }
-    return $net
-}
-
-proc isolation::join_nets {first second} {
-    variable parent
-    set first [find $first]
-    set second [find $second]
-    if {$first ne $second} {
-        dict set parent $first $second
-    }
+    variable connection
+    return [netlist::root $connection $net]
 }
 
 # Connections of each net: pins, ports and constants.
 proc isolation::connect {module} {
-    variable instances [dict create]
-    variable pins [dict create]
-    variable ports [dict create]
-    variable constants [dict create]
-    variable names [dict create]
-    foreach assignment [dict get $module assigns] {
-        join_nets [lindex $assignment 0] [lindex $assignment 1]
-    }
-    foreach instance [dict get $module instances] {
-        set name [dict get $instance name]
-        if {[dict exists $instances $name]} {
-            error "the instance name $name comes twice"
-        }
-        dict set instances $name $instance
-        dict for {pin net} [dict get $instance pins] {
-            dict lappend pins [find $net] [list $name $pin]
-            if {[string match "1'b?" $net]} {
-                dict lappend constants [find $net] $net
-            } else {
-                dict lappend names [find $net] $net
-            }
-        }
-    }
-    dict for {bit direction} [netlist::port_bits $module] {
-        dict lappend ports [find $bit] [list $bit $direction]
-    }
-    foreach assignment [dict get $module assigns] {
-        foreach net [lrange $assignment 0 1] {
-            if {[string match "1'b?" $net]} {
-                dict lappend constants [find $net] $net
-            } else {
-                dict lappend names [find $net] $net
-            }
-        }
+    variable connection [netlist::connect $module]
+    foreach part {instances pins ports constants names} {
+        variable $part [dict get $connection $part]
     }
     dict for {net values} $constants {
         if {[llength [lsort -unique $values]] > 1} {

@@ -558,3 +558,62 @@ proc netlist::port_bits {module} {
     }
     return $bits
 }
+
+# Connectivity
+
+# The nets of a flat MODULE, joined through its assign statements, as a
+# dict of instances (each instance by name), pins ({instance pin} on each
+# net), ports ({bit direction} on each net), and the constants and names
+# written on each net. Each net is keyed by its root, which netlist::root
+# gives for any name of it, and the joins are kept under parent.
+proc netlist::connect {module} {
+    set connection [dict create parent {} instances {} pins {} ports {} constants {} names {}]
+    foreach assignment [dict get $module assigns] {
+        set first [root $connection [lindex $assignment 0]]
+        set second [root $connection [lindex $assignment 1]]
+        if {$first ne $second} {
+            dict set connection parent $first $second
+        }
+    }
+    foreach instance [dict get $module instances] {
+        set name [dict get $instance name]
+        if {[dict exists $connection instances $name]} {
+            error "the instance name $name comes twice"
+        }
+        dict set connection instances $name $instance
+        dict for {pin net} [dict get $instance pins] {
+            dict update connection pins pins {
+                dict lappend pins [root $connection $net] [list $name $pin]
+            }
+            written connection $net
+        }
+    }
+    dict for {bit direction} [port_bits $module] {
+        dict update connection ports ports {
+            dict lappend ports [root $connection $bit] [list $bit $direction]
+        }
+    }
+    foreach assignment [dict get $module assigns] {
+        foreach net [lrange $assignment 0 1] {
+            written connection $net
+        }
+    }
+    return $connection
+}
+
+proc netlist::root {connection net} {
+    while {[dict exists $connection parent $net]} {
+        set net [dict get $connection parent $net]
+    }
+    return $net
+}
+
+# Files NET under the constants or the names of its root.
+proc netlist::written {variable net} {
+    upvar 1 $variable connection
+    set part [expr {[string match "1'b?" $net] ? "constants" : "names"}]
+    set key [root $connection $net]
+    dict update connection $part written {
+        dict lappend written $key $net
+    }
+}

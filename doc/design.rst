@@ -410,9 +410,25 @@ The demo block
 
 The demo block shows the cells placed and routed in a real block beside sky130_fd_sc_hd cells. block/demo.v is written by block/demo.tcl. It has eight lanes, and each lane holds six gates of one function: S0, S1 and S2 in a sleeping group and again in an always-on group. The four functions take two lanes each, so all twelve gates appear four times. Three stages of hd flip-flops feed them, and their outputs are captured in hd flip-flops and folded through hd XOR gates into one output flip-flop a lane. The port ``sleep`` drives the sleeping group's SLEEP pins through a tree of nine hd buffers, and each sleeping gate reaches its capture flip-flop only through a sky130_fd_sc_hd__lpflow_inputiso0p_1 on the same tree. One pg_sleeptie_1 a lane holds the SLEEP pins of the always-on group low.
 
-``make block`` runs OpenROAD-flow-scripts on the sky130hd platform from scratch in build/block/flow, with block/config.mk. Our site LEF, the built LEF, GDS and tt Liberty of every row cell are added to the platform's (ADDITIONAL_LEFS, ADDITIONAL_GDS, ADDITIONAL_LIBS), and ADDITIONAL_SITES = pgdbl gives the pgdbl rows over the unithd rows. The kit's tap cells, fill cells and power grid are the platform's own, OR_SEED is 7 and NUM_CORES is what ``nproc`` gives. Yosys is skipped because the netlist is already mapped. The final DEF of the block came out the same, apart from its header lines, in the five runs we made of it on this machine, four of them in clean clones and one of those on 2 cores.
+Two nets make the resizer work around the pg cells, as a real design does. The flip-flop broadcast_flop drives the last input of all 24 sleeping gates (net ``broadcast``). A pg_aoi21_1_s1 held awake by lane 0's tie drives the last input of all 24 always-on gates (net ``spread``), which also loads it past its max_capacitance of 0.0742 pF. block/constraint.sdc limits fanout to 16, so the resizer must buffer both nets whatever size it gives their drivers.
 
-Three hooks keep the block as written. After synthesis, block/keep.tcl marks the pg gates, the sleep ties, the isolation cells, the sleep tree's buffers and the nets between them dont_touch. Without it global placement removed all nine sleep buffers, and the resizer is free to swap S0, S1 and S2, which share one footprint and function. Around the power grid, block/pdn_before.tcl takes the pgdbl rows out and block/pdn_after.tcl puts them back (R21 in "vuvia-header: design review table"). pdngen lays each met1 followpin by the orientation of the row under it, so with the pgdbl rows present it put VDD on every second VGND line. It also skips dont_touch instances when it connects supplies, so the hooks lift the marks for that step.
+``make block`` runs OpenROAD-flow-scripts on the sky130hd platform from scratch in build/block/flow, with block/config.mk. Our site LEF, the built LEF, GDS and tt Liberty of every row cell are added to the platform's (ADDITIONAL_LEFS, ADDITIONAL_GDS, ADDITIONAL_LIBS), and ADDITIONAL_SITES = pgdbl gives the pgdbl rows over the unithd rows. The kit's tap cells, fill cells and power grid are the platform's own, OR_SEED is 7 and NUM_CORES is what ``nproc`` gives. Yosys is skipped because the netlist is already mapped. The README's section "Using the cells in an ORFS design" gives the same recipe for a user's block.
+
+Keeping the block as written
+----------------------------
+
+The resizer must stay free to buffer any net into a pg input and out of an awake pg output, yet some things must reach the routed block as written. After synthesis, block/keep.tcl marks dont_touch the sleep tree (its nets and hd buffers and inverters), the sleep ties and their nets, the isolation cells and the nets into them, and the Y net of every pg cell that can sleep. A cell can sleep unless it is S0 or pg_sleeptie_1 holds its SLEEP low, which keep.tcl decides as block/isolation.tcl does. Without the marks, global placement removed all nine sleep buffers. A sleeping output must not gain a buffer either, because an hd buffer is powered and would draw current from an undefined input (C1).
+
+The pg gates themselves carry no mark. Our first recipe marked them and their Y nets, and a block on a held-out design stopped in global placement with RSZ-3006, because the resizer could not buffer a net with a kept pg gate among its loads (R25 in "vuvia-header: design review table"). The same hazard is why the nets into isolation cells are marked, since the cells are kept.
+
+S0, S1 and S2 share function and footprint, so the resizer treats them as sizes of one cell. block/config.mk puts every row cell into DONT_USE_CELLS, so the resizer never chooses one, and it cannot swap an instance for another configuration. It still buffers around them. dont_use does not stop gate cloning, which copied a pg gate that drives a critical net in test block_cloning_copies_pg_gates_unless_skipped, so the block sets SKIP_GATE_CLONING (R27). Pin swapping stays on. It exchanges commutative inputs such as A and B of a nand2, which leaves the function and the configuration alone.
+
+Around the power grid, block/pdn_before.tcl takes the pgdbl rows out and block/pdn_after.tcl puts them back (R21). pdngen lays each met1 followpin by the orientation of the row under it, so with the pgdbl rows present it put VDD on every second VGND line. It also skips dont_touch instances when it connects supplies, so the hooks lift the instance marks for that step.
+
+Our Liberty files first carried no default_fanout_load. OpenSTA then counted every input of our cells as no fanout, so the demo's limit of 16 did not see the 24 pg inputs on ``broadcast`` (R26). They now give 1, as hd's do, and test char_liberty_inputs_count_toward_max_fanout finds a violation at 17 pg inputs and none at 16.
+
+The block's checks
+------------------
 
 After the flow, ``make block`` runs the block's own checks and stops on any failure.
 
@@ -423,32 +439,36 @@ block/check.tcl       every dont_touch cell and net of synthesis reaches the fin
 block/rows.tcl        every pg cell sits on a pgdbl row, on its site grid, with VGND rails at its bottom and top edges and VPWR across its middle
 block/cells.tcl       block/demo.v and the final netlist use every row cell that signoff/vuvia.toml lists and no other cell of ours
 block/isolation.tcl   no output of a switchable S1 or S2 cell reaches a powered cell's input except through an isolation cell of its own sleep domain (C1)
+block/repair.tcl      every pg instance of block/demo.v keeps its master in the final netlist, so each pg master comes as often in both, and ``broadcast`` and ``spread`` each carry at least one buffer that the flow inserted
 ====================  ==========================================================================================
 
-The tests in tests/test_block.tcl and tests/test_block_check.tcl give each check cases that must fail. block/rows.tcl, for example, fails a database in which one pg cell has moved one unithd row up, so that VPWR lies at its edges. block/isolation.tcl reads any flat mapped netlist, so a designer can run it on a block of their own.
+The tests in tests/test_block.tcl, tests/test_block_check.tcl and tests/test_block_repair.tcl give each check cases that must fail. block/rows.tcl, for example, fails a database in which one pg cell has moved one unithd row up, so that VPWR lies at its edges, and block/isolation.tcl fails a buffer between a sleeping output and its isolation cell. block/repair.tcl fails a final netlist with one pg instance more, one fewer, and two configurations exchanged, which leaves every count equal. block/isolation.tcl and block/repair.tcl read any flat mapped netlist, so a designer can run them on a block of their own.
+
+The figures
+-----------
 
 The table gives the block from one ``make block`` on this machine (8 cores, shared with other work), printed by ``tclsh block/figures.tcl build/block/flow``.
 
 =====================  ==============================================================
 figure                 value
 =====================  ==============================================================
-die                    87.59 by 87.59 um
-core                   85.10 by 81.60 um
-utilisation            48.8 %, fill left out
-each of the 12 gates   4
+die                    88.10 by 88.10 um
+core                   85.56 by 84.32 um
+utilisation            48.5 %, fill left out
+each of the 12 gates   4, and a fifth pg_aoi21_1_s1 that drives ``spread``
 pg_sleeptie_1          8
-hd flip-flops          80
+hd flip-flops          81
 hd logic               48 xor2_1
 isolation cells        24
-buffers and inverters  41 (9 in the sleep tree, 16 at the ports, 16 in the clock tree)
-tap cells              96
-fill cells             668
-wire length            4673 um
-flow stages            synth 2.0 s, floorplan 5.7 s, place 10.8 s, cts 5.2 s, route 32.6 s, finish 7.0 s
-flow wall time         91 s, as ``make block`` printed it
+buffers and inverters  44 (9 in the sleep tree, 35 inserted by the flow)
+tap cells              99
+fill cells             712
+wire length            4338 um
+flow stages            synth 2.1 s, floorplan 6.0 s, place 9.5 s, cts 10.3 s, route 99.5 s, finish 11.0 s
+flow wall time         177 s, as ``make block`` printed it
 =====================  ==============================================================
 
-The wall time holds ORFS's own start-up for each stage, which the stage times leave out. At a 5 ns clock the block meets timing at tt with 2.88 ns of setup slack and 0.44 ns of hold slack, by the flow's 6_finish.rpt of the same run. block/constraint.sdc gives only the clock and input and output delays of 20 % of the period, and the flow times with our tt Liberty beside the platform's. signoff's routed check passes on it: the block uses every row cell as drawn, Magic's and KLayout's DRC find nothing, and its LVS matches 3387 devices.
+block/repair.tcl on the same run printed that the flow inserted 35 buffers and inverters, 3 of them before pg inputs and 2 after pg outputs. ``broadcast`` carries 1 inserted buffer to its 24 loads and ``spread`` carries 2, and the two on ``spread`` count both after a pg output and before pg inputs. The other 32 are the flow's 16 port buffers and the 16 buffers and inverters of its clock tree. The wall time holds ORFS's own start-up for each stage, which the stage times leave out. At a 5 ns clock the block meets timing at tt with 2.90 ns of setup slack and 0.38 ns of hold slack, by the flow's 6_finish.rpt of the same run. block/constraint.sdc gives the clock, input and output delays of 20 % of the period and the fanout limit, and the flow times with our tt Liberty beside the platform's. signoff's routed check passes on it: the block uses every row cell as drawn, Magic's and KLayout's DRC find nothing, and its LVS matches 3221 devices (build/signoff/vuvia/routed/netgen.out of the sign-off run on the same block).
 
 .. image:: images/block.png
    :alt: the routed demo block

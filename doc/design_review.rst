@@ -2,7 +2,7 @@
 vuvia-header: design review table
 =====================================
 
-This table follows each finding of the plan's review ("Design review of the architecture") and of the review cases that came later, from the failing case to the test or run that covers it. Findings R1 to R12 are the plan review's. R13 to R18 came from sign-off runs of our first build and from reading its layout, R19 and R20 from the tests of the characterisation, R21 from the demo block, and R22 to R24 from the sign-off runs and the demo block of the three functions that joined pg_nand2_1 in step 4. C1 to C3 are the cases of the second review of the plan. A finding whose part is not built yet names the step of the plan ("vuvia-header: architecture", Order of work) that builds it, and stays in signoff/pending until its test exists.
+This table follows each finding of the plan's review ("Design review of the architecture") and of the review cases that came later, from the failing case to the test or run that covers it. Findings R1 to R12 are the plan review's. R13 to R18 came from sign-off runs of our first build and from reading its layout, R19 and R20 from the tests of the characterisation, R21 from the demo block, R22 to R24 from the sign-off runs and the demo block of the three functions that joined pg_nand2_1 in step 4, and R25 to R27 from running the block recipe on a design that is not ours. C1 to C3 are the cases of the second review of the plan. A finding whose part is not built yet names the step of the plan ("vuvia-header: architecture", Order of work) that builds it, and stays in signoff/pending until its test exists.
 
 Unless a row says otherwise, "the sign-off run" is ``signoff run signoff/vuvia.toml`` on the row cells, as ``make check`` runs it.
 
@@ -27,7 +27,7 @@ Findings
      - nMOS poly 0.19 um from hd poly in the row below
      - minor
      - ndiff from 0.255 um, poly from 0.105 um
-     - the sign-off run's abutment, where each cell meets itself and others across both VGND rails, and the sign-off run's routed check, whose Magic and KLayout DRC pass on the demo block with 56 pg cells in rows beside hd rows ("vuvia-header: design of the cells", "The demo block")
+     - the sign-off run's abutment, where each cell meets itself and others across both VGND rails, and the sign-off run's routed check, whose Magic and KLayout DRC pass on the demo block with 57 pg cells in rows beside hd rows ("vuvia-header: design of the cells", "The demo block")
    * - R3
      - an inner gate's contact pad 0.24 um from its neighbours at a 0.46 pitch
      - major
@@ -138,6 +138,21 @@ Findings
      - minor
      - a gate contact's licons keep 0.37 um from both side edges
      - the sign-off run's abutment passes on all twelve pg cells; tests wire_pad_fits_at_npc_edge_* and wire_pad_fits_refuses_past_npc_edge_*
+   * - R25
+     - block/keep.tcl marked every pg gate and its Y net dont_touch, so no net into a pg input could be buffered. A held-out design of 79 hd gates swapped for pg cells, run outside this repository with block/config.mk and not repeated here, stopped in global placement with "[ERROR RSZ-3006] Failed to insert buffer before loads", its load pin on a kept pg gate. The demo block never needed such a buffer.
+     - major
+     - keep.tcl marks only the sleep tree, the sleep ties, the isolation cells and the nets into them, and the Y nets of pg cells that can sleep; DONT_USE_CELLS keeps the configurations. The demo block gains the nets ``broadcast`` (a flip-flop into 24 sleeping pg inputs) and ``spread`` (an awake pg output into 24 pg inputs), which the resizer must buffer.
+     - ``make block``: block/repair.tcl finds every pg instance as written and an inserted buffer on both nets, and block/check.tcl and block/isolation.tcl pass ("vuvia-header: design of the cells", "The demo block"); test block_keep_marks_what_must_not_change; the cases of block/repair.tcl in tests/test_block_repair.tcl
+   * - R26
+     - our Liberty files carried no default_fanout_load, so OpenSTA counted each of our inputs as no fanout: with set_max_fanout 16, ``report_check_types -max_fanout`` found no violation on a net into 24 pg inputs and the resizer left it alone
+     - minor
+     - char/liberty.tcl writes default_fanout_load 1, as hd's Liberty has it
+     - test char_liberty_inputs_count_toward_max_fanout (17 pg inputs violate a limit of 16, 16 do not, at tt and ss); the demo block's resizer reports 2 fanout violations and buffers both nets
+   * - R27
+     - with every pg master dont_use, ``repair_timing -setup`` still cloned a pg_nand2_1_s0 that drives a critical net of 30 flip-flops, as a second pg_nand2_1_s0, which changes the pg count of a block
+     - minor
+     - block/config.mk sets SKIP_GATE_CLONING; pin swapping stays, because it exchanges only commutative inputs and leaves the master alone
+     - test block_cloning_copies_pg_gates_unless_skipped (two gates become four by default and stay two with -skip_gate_cloning); block/repair.tcl on the demo block
    * - C1
      - an S0 gate read by a sleeping S1 or S2 gate draws microamps through its whole sleep
      - major

@@ -31,9 +31,31 @@ proc refusal {script} {
     return $message
 }
 
-# A fresh run folder under build/tests.
+# A copy of the file CASE at PATH with each FROM of EDITS replaced by its
+# TO. A FROM that the case lacks is an error, so no case passes unedited.
+proc edited_copy {case edits path} {
+    set file [open $case]
+    set text [read $file]
+    close $file
+    foreach {from to} $edits {
+        if {[string first $from $text] < 0} {
+            error "no '$from' in [file tail $case]"
+        }
+        set text [string map [list $from $to] $text]
+    }
+    set file [open $path w]
+    puts -nonewline $file $text
+    close $file
+    return $path
+}
+
+# Run folders live under a root of this run alone, so that two suites
+# started at once in one clone never write into the same folder.
+set run_root [file join $root build tests run-[pid]]
+
+# A fresh run folder under the run root.
 proc run_folder {name} {
-    set folder [file join $::root build tests $name]
+    set folder [file join $::run_root $name]
     file delete -force $folder
     file mkdir $folder
     return $folder
@@ -149,6 +171,15 @@ foreach name [dict keys $misses] {
     if {$name ni $seen} {
         puts "FAIL $name: listed in tests/misses but no such test"
         incr failed
+    }
+}
+
+# Run root
+if {[file exists $run_root]} {
+    if {$failed > 0} {
+        puts "run folders kept in $run_root"
+    } else {
+        file delete -force $run_root
     }
 }
 

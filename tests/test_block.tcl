@@ -35,9 +35,9 @@ proc block_test::lines {actual expected} {
 # Builds the cases' databases once.
 proc block_test::databases {} {
     variable built
-    set folder [file join $::root build tests block_rows]
+    variable folder
     if {![info exists built]} {
-        run_folder block_rows
+        set folder [run_folder block_rows]
         set ::env(ROOT) $::root
         set built [run $folder openroad -no_init -no_splash -exit \
             [file join $::root tests cases block_rows_build.tcl]]
@@ -163,8 +163,8 @@ test block_netlist_refuses_what_it_does_not_read {
     foreach {text message} $cases {
         expect [refusal {netlist::parse $text inline}] "netlist: $message"
     }
-    expect [refusal {netlist::read [file join $root build tests block_missing.v]}] \
-        "netlist: no file [file join $root build tests block_missing.v]"
+    set missing [file join [run_folder block_missing] block_missing.v]
+    expect [refusal {netlist::read $missing}] "netlist: no file $missing"
 }
 
 # The output pins by name, and the cell kinds of the sleep check, against
@@ -266,6 +266,11 @@ test block_isolation_passes_a_flow_netlist {
 
 test block_isolation_fails_s1_into_a_flop {
     block_test::lines [block_test::isolation s1_into_flop] {1 {{isolation: gate (pg_nand2_1_s1) in the sleep domain of sleep drives y into capture/D (sky130_fd_sc_hd__dfxtp_1): an input of a powered cell}}}
+}
+
+# A resizer's buffer on a sleeping output is a powered cell that reads it.
+test block_isolation_fails_a_buffer_before_the_isolation_cell {
+    block_test::lines [block_test::isolation buffered_output] {1 {{isolation: gate (pg_nand2_1_s1) in the sleep domain of sleep drives y into rebuffer_1/A (sky130_fd_sc_hd__buf_2): an input of a powered cell}}}
 }
 
 test block_isolation_passes_s0_into_a_flop {

@@ -12,8 +12,7 @@ proc block_check::database {folder def odb} {
     set script [file join $folder build_[file rootname $odb].tcl]
     set file [open $script w]
     foreach path [list [file join $lef sky130_fd_sc_hd.tlef] [file join $lef sky130_fd_sc_hd_merged.lef] \
-            [file join $root lef vuvia_site.lef] [file join $root lef pg_nand2_1_s1.lef] \
-            [file join $root lef pg_nand2_1_s2.lef]] {
+            [file join $root lef vuvia_site.lef] {*}[lsort [glob -directory [file join $root lef] pg_*.lef]]] {
         puts $file [list read_lef $path]
     }
     puts $file [list read_def $def]
@@ -24,6 +23,7 @@ proc block_check::database {folder def odb} {
     if {$status != 0} {
         error "openroad could not build $odb: [lrange [split $output \n] end-3 end]"
     }
+    return [list $status $output]
 }
 
 # A run folder with the synthesis database and the final one, after EDITS to the final DEF
@@ -37,19 +37,7 @@ proc block_check::case {name edits} {
     }
     set folder [run_folder block_check_$name]
     file copy $synthesis $folder
-    set file [open [file join $root tests cases block_check_final.txt]]
-    set text [read $file]
-    close $file
-    foreach {from to} $edits {
-        if {[string first $from $text] < 0} {
-            error "no '$from' in the final DEF case"
-        }
-        set text [string map [list $from $to] $text]
-    }
-    set def [file join $folder 6_final.def]
-    set file [open $def w]
-    puts -nonewline $file $text
-    close $file
+    set def [edited_copy [file join $root tests cases block_check_final.txt] $edits [file join $folder 6_final.def]]
     database $folder $def 6_final.odb
     return $folder
 }
@@ -64,17 +52,55 @@ proc block_check::check {folder} {
     return [list $status [lsearch -all -inline -regexp [split $output \n] {^(check|Error): }]]
 }
 
+# Marks
+
+# The dont_touch instances and nets of a database, and what keep.tcl printed
+proc block_check::marks {folder odb} {
+    set script [file join $folder marks.tcl]
+    set file [open $script w]
+    puts $file [list read_db [file join $folder $odb]]
+    puts $file {
+        set block [ord::get_db_block]
+        set instances [lmap inst [$block getInsts] {expr {[$inst isDoNotTouch] ? [$inst getName] : [continue]}}]
+        set nets [lmap net [$block getNets] {expr {[$net isDoNotTouch] ? [$net getName] : [continue]}}]
+        puts "instances: [lsort $instances]"
+        puts "nets: [lsort $nets]"
+    }
+    close $file
+    lassign [run $folder openroad -no_init -no_splash -exit $script] status output
+    if {$status != 0} {
+        error "openroad could not read $odb: [lrange [split $output \n] end-3 end]"
+    }
+    return [lsearch -all -inline -regexp [split $output \n] {^(instances|nets): }]
+}
+
+test block_keep_marks_what_must_not_change {
+    global root
+    set folder [run_folder block_keep]
+    lassign [block_check::database $folder [file join $root tests cases block_keep.txt] keep.odb] - printed
+    expect [block_check::marks $folder keep.odb] [list \
+        "instances: hold isolation isolation_steady sleep_invert sleep_root tie_invert" \
+        "nets: inverted_y sleep sleep_branch sleep_n sleeping_y steady_y tie tie_n tied_inverted_y"]
+    expect [lsearch -inline -regexp [split $printed \n] {^keep: }] \
+        "keep: dont_touch on 1 sleep tie, 2 isolation cells, 3 sleep buffers, 5 sleep tree nets,\
+            the Y nets of the 3 of 5 pg gates that can sleep and 1 other net into isolation cells"
+}
+
 test block_check_good {
     lassign [block_check::check [block_check::case good {}]] status lines
     expect $status 0
-    expect $lines [list "check: 3 dont_touch instances and 3 nets as written, placement legal"]
+    expect $lines [list "check: 2 dont_touch instances and 3 nets as written, placement legal"]
 }
 
-test block_check_swapped_configuration {
-    set folder [block_check::case swapped {"- sleeping_s1_0 pg_nand2_1_s1" "- sleeping_s1_0 pg_nand2_1_s2"}]
+# The pg gates are free, so a changed configuration is block/repair.tcl's to find.
+test block_check_swapped_isolation_cell {
+    set folder [block_check::case swapped {
+        "- isolation_s1_0 sky130_fd_sc_hd__lpflow_inputiso0p_1" "- isolation_s1_0 sky130_fd_sc_hd__lpflow_inputiso1p_1"
+    }]
     lassign [block_check::check $folder] status lines
     expect $status 1
-    expect [lindex $lines 0] "check: FAIL sleeping_s1_0 is pg_nand2_1_s2, written as pg_nand2_1_s1"
+    expect [lindex $lines 0] \
+        "check: FAIL isolation_s1_0 is sky130_fd_sc_hd__lpflow_inputiso1p_1, written as sky130_fd_sc_hd__lpflow_inputiso0p_1"
 }
 
 test block_check_buffer_after_sleeping_output {

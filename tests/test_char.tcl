@@ -291,3 +291,42 @@ test char_refuses_other_devices {
         error "the message is '$message'"
     }
 }
+
+# Fanout of a pg output into LOADS pg inputs against a set_max_fanout of 16,
+# as OpenSTA reports it with LIBERTY: the violating rows, or none.
+proc char_test::fanout_rows {liberty loads} {
+    set folder [run_folder char_fanout_$loads]
+    set lines [list "module fanout (a, b, sleep);" "  input a;" "  input b;" "  input sleep;" "  wire fanned;"]
+    lappend lines "  pg_nand2_1_s0 driver (.A(a), .B(b), .SLEEP(sleep), .Y(fanned));"
+    for {set load 0} {$load < $loads} {incr load} {
+        lappend lines "  pg_nor2_1_s1 load_$load (.A(fanned), .B(b), .SLEEP(sleep));"
+    }
+    lappend lines "endmodule"
+    set file [open [file join $folder fanout.v] w]
+    puts $file [join $lines \n]
+    close $file
+    set file [open [file join $folder fanout.tcl] w]
+    puts $file [list read_liberty $liberty]
+    puts $file [list read_verilog [file join $folder fanout.v]]
+    puts $file "link_design fanout"
+    puts $file "set_max_fanout 16 \[current_design\]"
+    puts $file "report_check_types -max_fanout -violators"
+    close $file
+    lassign [run $folder sta -no_init -exit fanout.tcl] status output
+    if {$status != 0 || [string match "*Error*" $output]} {
+        error "sta failed on $loads loads: [lrange [split $output \n] end-3 end]"
+    }
+    return [lsearch -all -inline -regexp [split $output \n] {^driver/Y\s}]
+}
+
+# Without default_fanout_load OpenSTA counted our inputs as no fanout, and
+# set_max_fanout never saw them.
+test char_liberty_inputs_count_toward_max_fanout {
+    foreach liberty [glob -directory [file join $::root lib] *.lib] {
+        expect [char_test::fanout_rows $liberty 16] {}
+        set rows [char_test::fanout_rows $liberty 17]
+        if {[llength $rows] != 1 || ![regexp {^driver/Y\s+16\s+17\s+\(VIOLATED\)$} [lindex $rows 0]]} {
+            error "[file tail $liberty]: 17 loads give {$rows}"
+        }
+    }
+}

@@ -4,14 +4,16 @@ namespace eval fet_test {}
 proc fet_test::results {} {
     variable results
     variable folder
+    variable log
     if {![info exists results]} {
         set folder [run_folder fet]
+        set log [file join $folder magic.log]
         lassign [magic $folder [file join $::root tests fet_cuts.tcl]] status output
-        set file [open [file join $folder magic.log] w]
+        set file [open $log w]
         puts $file $output
         close $file
         if {$status != 0} {
-            error "Magic exited with $status; see build/tests/fet/magic.log"
+            error "Magic exited with $status; see $log"
         }
         set results {}
         foreach line [split $output \n] {
@@ -24,7 +26,7 @@ proc fet_test::results {} {
         error "Magic script: [dict get $results error]"
     }
     if {![dict exists $results columns]} {
-        error "Magic printed no columns; see build/tests/fet/magic.log"
+        error "Magic printed no columns; see $log"
     }
     return $results
 }
@@ -70,7 +72,7 @@ test fet_refuses_narrow_contacted_device {
         error "W 0.64 um was accepted"
     }
     if {![dict exists $results refused]} {
-        error "Magic printed no outcome of W 0.64 um; see build/tests/fet/magic.log"
+        error "Magic printed no outcome of W 0.64 um; see $fet_test::log"
     }
     if {![string match "*MN_narrow*" [dict get $results refused]]} {
         error "the refusal names no device: [dict get $results refused]"
@@ -83,7 +85,7 @@ test fet_refuses_width_off_10nm_grid {
         error "W 0.865 um was accepted"
     }
     if {![dict exists $results off_grid]} {
-        error "Magic printed no outcome of W 0.865 um; see build/tests/fet/magic.log"
+        error "Magic printed no outcome of W 0.865 um; see $fet_test::log"
     }
     if {![string match "*MH_off_grid*10 nm*" [dict get $results off_grid]]} {
         error "the refusal names no device or grid: [dict get $results off_grid]"
@@ -95,7 +97,7 @@ test fet_refuses_width_off_10nm_grid {
 proc fet_test::row {case} {
     set results [fet_test::results]
     if {![dict exists $results $case]} {
-        error "Magic printed no outcome of $case; see build/tests/fet/magic.log"
+        error "Magic printed no outcome of $case; see $fet_test::log"
     }
     set outcome [dict get $results $case]
     if {$outcome eq "accepted"} {
@@ -190,7 +192,7 @@ test fet_row_width_step_drawn {
     set results [fet_test::results]
     foreach key {step_returned step_drawn step_edge} {
         if {![dict exists $results $key]} {
-            error "Magic printed no $key; see build/tests/fet/magic.log"
+            error "Magic printed no $key; see $fet_test::log"
         }
     }
     expect [dict get $results step_returned] {0.7 0.7 1.0 1.0}

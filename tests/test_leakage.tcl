@@ -448,11 +448,13 @@ proc leakage_test::header_currents {folder models header vdd temp options states
 # diffusions are added to it.
 proc leakage_test::hand {} {
     variable hand
+    variable hand_folder
     if {[info exists hand]} {
         return $hand
     }
     set cell pg_nand2_1_s1
     set folder [run_folder leakage_hand]
+    set hand_folder $folder
     set states [sleeping [harness $folder $cell harness]]
     lassign [char::configuration $::root tt] corner options
     set vdd [dict get $corner vdd]
@@ -816,12 +818,13 @@ proc leakage_test::gidl_currents {folder models vdd temp options states} {
 # its current, so only the logic pFETs' is added.
 proc leakage_test::with_gidl {} {
     variable with_gidl
+    variable hand_folder
     if {[info exists with_gidl]} {
         return $with_gidl
     }
     set cell pg_nand2_1_s1
     set hand [hand]
-    set harness [file join $::root build tests leakage_hand harness]
+    set harness [file join $hand_folder harness]
     set result [result $harness.tcl]
     set states [sleeping $result]
     lassign [char::configuration $::root tt] corner options

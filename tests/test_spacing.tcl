@@ -1,8 +1,7 @@
 namespace eval spacing_test {}
 
-# Exit status and output of audit/spacing.py on FILE, a case of
-# tests/cases/spacing.py unless it is a path.
-proc spacing_test::audit {file {cell cuts}} {
+# The run folder with the cases of tests/cases/spacing.py, written once.
+proc spacing_test::cases {} {
     variable folder
     if {![info exists folder]} {
         set folder [run_folder spacing]
@@ -12,6 +11,13 @@ proc spacing_test::audit {file {cell cuts}} {
             error "tests/cases/spacing.py: $output"
         }
     }
+    return $folder
+}
+
+# Exit status and output of audit/spacing.py on FILE, a case of
+# tests/cases/spacing.py unless it is a path.
+proc spacing_test::audit {file {cell cuts}} {
+    set folder [cases]
     if {[file pathtype $file] ne "absolute"} {
         set file [file join $folder $file.gds]
     }
@@ -117,7 +123,7 @@ test spacing_fails_without_cuts {
 }
 
 test spacing_fails_on_missing_file {
-    set path [file join $root build tests spacing missing.gds]
+    set path [file join [spacing_test::cases] missing.gds]
     lassign [spacing_test::audit $path] status output
     expect $status 1
     expect $output "spacing: no file $path"
@@ -126,13 +132,13 @@ test spacing_fails_on_missing_file {
 test spacing_fails_on_missing_cell {
     lassign [spacing_test::audit licon_at pg_nand2_1_s1] status output
     expect $status 1
-    expect $output "spacing: [file join $root build tests spacing licon_at.gds] has no cell pg_nand2_1_s1"
+    expect $output "spacing: [file join [spacing_test::cases] licon_at.gds] has no cell pg_nand2_1_s1"
 }
 
 test spacing_fails_on_garbled_file {
     lassign [spacing_test::audit garbled] status output
     expect $status 1
-    set path [file join $root build tests spacing garbled.gds]
+    set path [file join [spacing_test::cases] garbled.gds]
     if {![string match "spacing: $path could not be read: *" $output]} {
         error "got {$output}"
     }

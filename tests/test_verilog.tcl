@@ -139,7 +139,7 @@ test verilog_refuses_zero_delay {
 }
 
 test verilog_refuses_missing_liberty {
-    set liberty [file join $root build tests verilog_missing_liberty none.lib]
+    set liberty [file join [run_folder verilog_no_liberty] none.lib]
     lassign [verilog_test::generate missing_liberty $liberty] folder status output
     expect [list $status $output] [list 1 "verilog: liberty: no file $liberty"]
     expect [glob -nocomplain -directory [file join $folder models] *.v] {}

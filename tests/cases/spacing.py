@@ -1,5 +1,5 @@
 # Cases of audit/spacing.py, written as GDS files into the folder given:
-#   $PYTHON_EXE tests/cases/spacing.py build/tests/spacing
+#   $PYTHON_EXE tests/cases/spacing.py FOLDER
 
 import sys
 from pathlib import Path

@@ -1,0 +1,1 @@
+test folder {puts [run_folder sample]}

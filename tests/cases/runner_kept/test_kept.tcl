@@ -1,0 +1,4 @@
+test kept {
+    run_folder sample
+    error broken
+}

@@ -42,6 +42,31 @@ The library holds four functions, each in S0, S1 and S2, and the sleep-tie cell 
 
 `make lib` characterises each cell at each corner with one ngspice deck (char/), and `make -j` runs the decks side by side. `make bench-char` runs the three decks of pg_nand2_1 at tt one after another on one core and prints the time and peak memory of each; it needs GNU time at /usr/bin/time.
 
+## Using the cells in an ORFS design
+
+The demo block is also the recipe for a design of your own on the sky130hd platform. We hand ORFS a mapped netlist that instantiates the pg cells in the configuration each should have, with their SLEEP pins on a sleep tree of hd buffers and their outputs behind the kit's lpflow_inputiso cells (block/demo.v is an example). Build the views with `make` and `make gds`, then add these lines to the design's config.mk, with `VUVIA_ROOT` naming this checkout and `VUVIA_CELLS` the cells you use, pg_sleeptie_1 among them.
+
+| variable | value | what it does |
+| --- | --- | --- |
+| `ADDITIONAL_SITES` | `pgdbl` | builds pgdbl rows over the unithd rows, for the double-height cells |
+| `ADDITIONAL_LEFS` | `$(VUVIA_ROOT)/lef/vuvia_site.lef`, then `$(VUVIA_ROOT)/lef/CELL.lef` of each cell | the site first, because every cell LEF names it |
+| `ADDITIONAL_LIBS` | `$(VUVIA_ROOT)/lib/vuvia__tt_025C_1v80.lib` | timing, power and the sleep attributes of the cells |
+| `ADDITIONAL_GDS` | `$(VUVIA_ROOT)/build/gds/CELL.gds` of each cell | our layouts, merged into the final GDS |
+| `DONT_USE_CELLS` | `+= $(VUVIA_CELLS)` | keeps each instance in its configuration, since the resizer would otherwise swap S0, S1 and S2 as sizes of one cell |
+| `SKIP_GATE_CLONING` | `1` | stops repair_timing from copying a pg gate, which dont_use does not prevent |
+| `POST_SYNTH_TCL` | `$(VUVIA_ROOT)/block/keep.tcl` | marks dont_touch the sleep tree, the sleep ties, the isolation cells and the nets into them, and the Y nets of pg cells that can sleep, and nothing else |
+| `PRE_PDN_TCL` and `POST_PDN_TCL` | `$(VUVIA_ROOT)/block/pdn_before.tcl` and `$(VUVIA_ROOT)/block/pdn_after.tcl` | hide the pgdbl rows from pdngen, which would otherwise lay VDD on their VGND rails |
+
+The resizer stays free to buffer every net into a pg input and out of an awake pg output, as it does for hd cells. It leaves the marked nets as written, so the sleep tree must be buffered in the netlist you give, and an output that can sleep drives only its isolation cell and pg cells of its own sleep domain. keep.tcl reads block/netlist.tcl beside it, so use the hooks where they lie in the checkout.
+
+After the flow, three of the demo's checks read your block as well.
+
+| command | what it asks |
+| --- | --- |
+| `tclsh $VUVIA_ROOT/block/isolation.tcl 6_final.v` | every output that can sleep reaches a powered input only through an isolation cell of its own domain |
+| `tclsh $VUVIA_ROOT/block/repair.tcl NETLIST 6_final.v [NET ...]` | every pg instance of your netlist keeps its master, and each NET carries a buffer the flow inserted |
+| `DATABASE=6_final.odb openroad -no_init -exit $VUVIA_ROOT/block/rows.tcl` | every pg cell sits on a pgdbl row with VGND at its edges and VPWR across its middle |
+
 ## Tools
 
 The project needs the sign-off command `signoff`, which is installed on the machine and is not part of this repository. `make check` runs `signoff run signoff/vuvia.toml`, and the last line it prints decides: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending with its reason.
@@ -55,6 +80,7 @@ The other tools are used where they lie, with the kit under `$PDK_ROOT` (the kit
 | ngspice | characterisation, and simulation through signoff and the benches | `ngspice --version` |
 | KLayout | DRC through signoff, the GDS tests and the picture of the block | `klayout -v` |
 | OpenROAD-flow-scripts | the demo block, in `$FLOW_HOME` | `openroad -version` |
+| OpenSTA | the test that reads the Liberty files' fanout | `sta -version` |
 | Tcl | the build and the tests | `echo 'puts [info patchlevel]' \| tclsh` |
 
 .ci/run installs the Debian packages it uses, prints these versions, runs `make check` and prints the time of each part.
