@@ -419,7 +419,7 @@ Keeping the block as written
 
 The resizer must stay free to buffer any net into a pg input and out of an awake pg output, yet some things must reach the routed block as written. After synthesis, block/keep.tcl marks dont_touch the sleep tree (its nets and hd buffers and inverters), the sleep ties and their nets, the isolation cells and the nets into them, and the Y net of every pg cell that can sleep. A cell can sleep unless it is S0 or pg_sleeptie_1 holds its SLEEP low, which keep.tcl decides as block/isolation.tcl does. Without the marks, global placement removed all nine sleep buffers. A sleeping output must not gain a buffer either, because an hd buffer is powered and would draw current from an undefined input (C1).
 
-The pg gates themselves carry no mark. Our first recipe marked them and their Y nets, and a block on a held-out design stopped in global placement with RSZ-3006, because the resizer could not buffer a net with a kept pg gate among its loads (R25 in "vuvia-header: design review table"). The same hazard is why the nets into isolation cells are marked, since the cells are kept.
+The pg gates themselves carry no mark. Our first recipe marked them and their Y nets, and a design that is not in this repository stopped in global placement with RSZ-3006, because the resizer could not buffer a net with a kept pg gate among its loads (R25 in "vuvia-header: design review table"). The same hazard is why the nets into isolation cells are marked, since the cells are kept.
 
 S0, S1 and S2 share function and footprint, so the resizer treats them as sizes of one cell. block/config.mk puts every row cell into DONT_USE_CELLS, so the resizer never chooses one, and it cannot swap an instance for another configuration. It still buffers around them. dont_use does not stop gate cloning, which copied a pg gate that drives a critical net in test block_cloning_copies_pg_gates_unless_skipped, so the block sets SKIP_GATE_CLONING (R27). Pin swapping stays on. It exchanges commutative inputs such as A and B of a nand2, which leaves the function and the configuration alone.
 

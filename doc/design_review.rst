@@ -139,7 +139,7 @@ Findings
      - a gate contact's licons keep 0.37 um from both side edges
      - the sign-off run's abutment passes on all twelve pg cells; tests wire_pad_fits_at_npc_edge_* and wire_pad_fits_refuses_past_npc_edge_*
    * - R25
-     - block/keep.tcl marked every pg gate and its Y net dont_touch, so no net into a pg input could be buffered. A held-out design of 79 hd gates swapped for pg cells, run outside this repository with block/config.mk and not repeated here, stopped in global placement with "[ERROR RSZ-3006] Failed to insert buffer before loads", its load pin on a kept pg gate. The demo block never needed such a buffer.
+     - block/keep.tcl marked every pg gate and its Y net dont_touch, so no net into a pg input could be buffered. A design of 79 hd gates swapped for pg cells, which is not in this repository and was run with block/config.mk where we did not repeat it, stopped in global placement with "[ERROR RSZ-3006] Failed to insert buffer before loads", its load pin on a kept pg gate. The demo block never needed such a buffer.
      - major
      - keep.tcl marks only the sleep tree, the sleep ties, the isolation cells and the nets into them, and the Y nets of pg cells that can sleep; DONT_USE_CELLS keeps the configurations. The demo block gains the nets ``broadcast`` (a flip-flop into 24 sleeping pg inputs) and ``spread`` (an awake pg output into 24 pg inputs), which the resizer must buffer.
      - ``make block``: block/repair.tcl finds every pg instance as written and an inserted buffer on both nets, and block/check.tcl and block/isolation.tcl pass ("vuvia-header: design of the cells", "The demo block"); test block_keep_marks_what_must_not_change; the cases of block/repair.tcl in tests/test_block_repair.tcl
