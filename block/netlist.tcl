@@ -567,53 +567,55 @@ proc netlist::port_bits {module} {
 # written on each net. Each net is keyed by its root, which netlist::root
 # gives for any name of it, and the joins are kept under parent.
 proc netlist::connect {module} {
-    set connection [dict create parent {} instances {} pins {} ports {} constants {} names {}]
+    set parent [dict create]
     foreach assignment [dict get $module assigns] {
-        set first [root $connection [lindex $assignment 0]]
-        set second [root $connection [lindex $assignment 1]]
+        set first [find $parent [lindex $assignment 0]]
+        set second [find $parent [lindex $assignment 1]]
         if {$first ne $second} {
-            dict set connection parent $first $second
+            dict set parent $first $second
         }
     }
+    set instances [dict create]
+    set pins [dict create]
+    set written {}
     foreach instance [dict get $module instances] {
         set name [dict get $instance name]
-        if {[dict exists $connection instances $name]} {
+        if {[dict exists $instances $name]} {
             error "the instance name $name comes twice"
         }
-        dict set connection instances $name $instance
+        dict set instances $name $instance
         dict for {pin net} [dict get $instance pins] {
-            dict update connection pins pins {
-                dict lappend pins [root $connection $net] [list $name $pin]
-            }
-            written connection $net
+            dict lappend pins [find $parent $net] [list $name $pin]
+            lappend written $net
         }
     }
+    set ports [dict create]
     dict for {bit direction} [port_bits $module] {
-        dict update connection ports ports {
-            dict lappend ports [root $connection $bit] [list $bit $direction]
-        }
+        dict lappend ports [find $parent $bit] [list $bit $direction]
     }
     foreach assignment [dict get $module assigns] {
-        foreach net [lrange $assignment 0 1] {
-            written connection $net
+        lappend written {*}[lrange $assignment 0 1]
+    }
+    set constants [dict create]
+    set names [dict create]
+    foreach net $written {
+        if {[string match "1'b?" $net]} {
+            dict lappend constants [find $parent $net] $net
+        } else {
+            dict lappend names [find $parent $net] $net
         }
     }
-    return $connection
+    return [dict create parent $parent instances $instances pins $pins ports $ports \
+        constants $constants names $names]
 }
 
 proc netlist::root {connection net} {
-    while {[dict exists $connection parent $net]} {
-        set net [dict get $connection parent $net]
-    }
-    return $net
+    return [find [dict get $connection parent] $net]
 }
 
-# Files NET under the constants or the names of its root.
-proc netlist::written {variable net} {
-    upvar 1 $variable connection
-    set part [expr {[string match "1'b?" $net] ? "constants" : "names"}]
-    set key [root $connection $net]
-    dict update connection $part written {
-        dict lappend written $key $net
+proc netlist::find {parent net} {
+    while {[dict exists $parent $net]} {
+        set net [dict get $parent $net]
     }
+    return $net
 }
