@@ -447,7 +447,7 @@ The tests in tests/test_block.tcl, tests/test_block_check.tcl and tests/test_blo
 The figures
 -----------
 
-The table gives the block from one ``make block`` on this machine (8 cores, shared with other work), printed by ``tclsh block/figures.tcl build/block/flow``.
+The table gives the block from one ``make block`` on this machine (8 cores, shared with other work), printed by ``tclsh block/figures.tcl build/block/flow``. A second run, in a clean clone under .ci/run, gave the same final DEF byte for byte.
 
 =====================  ==============================================================
 figure                 value
