@@ -23,7 +23,7 @@ proc isolation::find {net} {
 # Connections of each net: pins, ports and constants.
 proc isolation::connect {module} {
     variable connection [netlist::connect $module]
-    foreach part {instances pins ports constants names} {
+    foreach part {instances ports constants names} {
         variable $part [dict get $connection $part]
     }
     dict for {net values} $constants {
@@ -46,33 +46,14 @@ proc isolation::name {net} {
     return $net
 }
 
-proc isolation::members {variable net} {
-    upvar 1 $variable table
-    if {[dict exists $table $net]} {
-        return [dict get $table $net]
-    }
-    return {}
+proc isolation::members {part net} {
+    variable connection
+    return [netlist::members $connection $part $net]
 }
 
 proc isolation::drivers {net} {
-    variable pins
-    variable ports
-    variable constants
-    set drivers {}
-    foreach member [members pins $net] {
-        if {[netlist::is_output [lindex $member 1]]} {
-            lappend drivers [list pin {*}$member]
-        }
-    }
-    foreach member [members ports $net] {
-        if {[lindex $member 1] ne "output"} {
-            lappend drivers [list port [lindex $member 0]]
-        }
-    }
-    foreach value [lsort -unique [members constants $net]] {
-        lappend drivers [list constant $value]
-    }
-    return $drivers
+    variable connection
+    return [netlist::drivers $connection $net]
 }
 
 proc isolation::describe {driver} {
@@ -85,12 +66,8 @@ proc isolation::describe {driver} {
 }
 
 proc isolation::pin_net {name pin} {
-    variable instances
-    set connections [dict get $instances $name pins]
-    if {![dict exists $connections $pin]} {
-        return ""
-    }
-    return [find [dict get $connections $pin]]
+    variable connection
+    return [netlist::pin_net $connection $name $pin]
 }
 
 # The sleep domain of the net on PIN of instance NAME: its root net,
@@ -215,15 +192,8 @@ proc isolation::load_fault {domain name pin states} {
     return "an input of a powered cell"
 }
 
-proc isolation::count {number noun} {
-    return "$number $noun[expr {$number == 1 ? {} : {s}}]"
-}
-
 proc isolation::check {path} {
     variable instances
-    variable pins
-    variable ports
-    variable constants
     set modules [netlist::read $path]
     if {[dict size $modules] != 1} {
         error "$path holds [dict size $modules] modules; the check reads one flat module"
@@ -278,7 +248,7 @@ proc isolation::check {path} {
     }
     set switchable [dict get $counts switchable]
     set domains [llength [lsort -unique $domains]]
-    return "[count $switchable {switchable pg cell}] in [count $domains {sleep domain}], each output\
+    return "[netlist::count $switchable {switchable pg cell}] in [netlist::count $domains {sleep domain}], each output\
         isolated or kept in its domain; [dict get $counts awake] held awake by pg_sleeptie_1,\
         [dict get $counts s0] in S0"
 }

@@ -30,10 +30,6 @@ proc keep::net {net kind} {
     }
 }
 
-proc keep::count {number noun} {
-    return "$number $noun[expr {$number == 1 ? {} : {s}}]"
-}
-
 proc keep::pin_net {inst pin} {
     set iterm [$inst findITerm $pin]
     if {$iterm eq "NULL" || [$iterm getNet] eq "NULL"} {
@@ -150,9 +146,9 @@ proc keep::run {} {
         }
     }
 
-    puts "keep: dont_touch on [count [dict get $kept ties] {sleep tie}], [count [dict get $kept isolation] {isolation cell}],\
-        [count [dict get $kept buffers] {sleep buffer}], [count [dict get $kept nets] {sleep tree net}], the Y nets\
-        of the [dict get $kept outputs] of $gates pg gates that can sleep and [count [dict get $kept isolated] {other net}]\
+    puts "keep: dont_touch on [netlist::count [dict get $kept ties] {sleep tie}], [netlist::count [dict get $kept isolation] {isolation cell}],\
+        [netlist::count [dict get $kept buffers] {sleep buffer}], [netlist::count [dict get $kept nets] {sleep tree net}], the Y nets\
+        of the [dict get $kept outputs] of $gates pg gates that can sleep and [netlist::count [dict get $kept isolated] {other net}]\
         into isolation cells"
 }
 

@@ -619,3 +619,44 @@ proc netlist::find {parent net} {
     }
     return $net
 }
+
+# The pins, ports or constants (PART) on NET, or none.
+proc netlist::members {connection part net} {
+    if {[dict exists $connection $part $net]} {
+        return [dict get $connection $part $net]
+    }
+    return {}
+}
+
+# What drives NET: {pin NAME PIN}, {port BIT} for an input or inout port,
+# and {constant VALUE}, each that is there.
+proc netlist::drivers {connection net} {
+    set drivers {}
+    foreach member [members $connection pins $net] {
+        if {[is_output [lindex $member 1]]} {
+            lappend drivers [list pin {*}$member]
+        }
+    }
+    foreach member [members $connection ports $net] {
+        if {[lindex $member 1] ne "output"} {
+            lappend drivers [list port [lindex $member 0]]
+        }
+    }
+    foreach value [lsort -unique [members $connection constants $net]] {
+        lappend drivers [list constant $value]
+    }
+    return $drivers
+}
+
+# The root of the net on PIN of instance NAME, or {} where it is open.
+proc netlist::pin_net {connection name pin} {
+    set pins [dict get $connection instances $name pins]
+    if {![dict exists $pins $pin]} {
+        return {}
+    }
+    return [root $connection [dict get $pins $pin]]
+}
+
+proc netlist::count {number noun} {
+    return "$number $noun[expr {$number == 1 ? {} : {s}}]"
+}

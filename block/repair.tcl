@@ -28,10 +28,6 @@ proc repair::is_pg {cell} {
     return [string match pg_* $cell]
 }
 
-proc repair::count {number noun} {
-    return "$number $noun[expr {$number == 1 ? {} : {s}}]"
-}
-
 # Pg masters and instances
 
 proc repair::masters {connection} {
@@ -85,22 +81,6 @@ proc repair::inserted {given final} {
     return $buffers
 }
 
-# The root of the net on PIN of instance NAME, or {}.
-proc repair::pin_net {connection name pin} {
-    set pins [dict get $connection instances $name pins]
-    if {![dict exists $pins $pin]} {
-        return {}
-    }
-    return [netlist::root $connection [dict get $pins $pin]]
-}
-
-proc repair::members {connection part net} {
-    if {[dict exists $connection $part $net]} {
-        return [dict get $connection $part $net]
-    }
-    return {}
-}
-
 # Inserted buffers whose output reaches a pg input, and those whose input
 # a pg output drives.
 proc repair::around_pg {final buffers} {
@@ -111,7 +91,7 @@ proc repair::around_pg {final buffers} {
         set from_pg 0
         dict for {pin net} [dict get $final instances $buffer pins] {
             set net [netlist::root $final $net]
-            foreach member [members $final pins $net] {
+            foreach member [netlist::members $final pins $net] {
                 lassign $member name other
                 if {$name eq $buffer || ![is_pg [cell $final $name]]} {
                     continue
@@ -138,19 +118,13 @@ proc repair::driver {connection net path} {
     if {![dict exists $connection pins $root] && ![dict exists $connection ports $root]} {
         error "$path has no net $net"
     }
-    set drivers {}
-    foreach member [members $connection pins $root] {
-        if {[netlist::is_output [lindex $member 1]]} {
-            lappend drivers [list pin {*}$member]
-        }
-    }
-    foreach member [members $connection ports $root] {
-        if {[lindex $member 1] eq "input"} {
-            lappend drivers [list port [lindex $member 0]]
-        }
-    }
+    set drivers [netlist::drivers $connection $root]
     if {[llength $drivers] != 1} {
         error "$net in $path has [llength $drivers] drivers"
+    }
+    lassign [lindex $drivers 0] type value
+    if {$type eq "constant"} {
+        error "$net in $path is tied to $value"
     }
     return [lindex $drivers 0]
 }
@@ -158,12 +132,12 @@ proc repair::driver {connection net path} {
 # The loads of a net: instance names and output ports.
 proc repair::loads {connection net} {
     set loads {}
-    foreach member [members $connection pins $net] {
+    foreach member [netlist::members $connection pins $net] {
         if {![netlist::is_output [lindex $member 1]]} {
             lappend loads [lindex $member 0]
         }
     }
-    foreach member [members $connection ports $net] {
+    foreach member [netlist::members $connection ports $net] {
         if {[lindex $member 1] eq "output"} {
             lappend loads [lindex $member 0]
         }
@@ -186,7 +160,7 @@ proc repair::forced {given final buffers net given_path final_path} {
         if {![dict exists $final instances $name]} {
             error "$final_path has no $name, which drives $net"
         }
-        set start [pin_net $final $name $pin]
+        set start [netlist::pin_net $final $name $pin]
         if {$start eq ""} {
             error "$name/$pin, which drives $net, is open in $final_path"
         }
@@ -236,7 +210,7 @@ proc repair::check {given_path final_path nets} {
             continue
         }
         lassign $result count loads
-        lappend lines "$net carries [count $count {inserted buffer}] to its [count $loads load]"
+        lappend lines "$net carries [netlist::count $count {inserted buffer}] to its [netlist::count $loads load]"
     }
     if {[llength $faults]} {
         error [join $faults \n]

@@ -75,6 +75,15 @@ test block_repair_fails_a_net_it_cannot_follow {
     set final $block_repair::final
     expect [block_repair::check $given $final nothing] \
         [list 1 [list "repair: $given has no net nothing"]]
+    set folder [run_folder block_repair_given_edits]
+    set tied [edited_copy [file join $::root $given] {
+        "  sky130_fd_sc_hd__dfxtp_1 fan_flop (.CLK(clk), .D(a), .Q(fan));" "  assign fan = 1'b0;"
+    } [file join $folder tied.v]]
+    expect [block_repair::check $tied $final fan] [list 1 [list "repair: fan in $tied is tied to 1'b0"]]
+    set doubled [edited_copy [file join $::root $given] {
+        "  pg_sleeptie_1 hold (.LO(tie));" "  pg_sleeptie_1 hold (.LO(tie));\n  pg_sleeptie_1 other (.LO(fan));"
+    } [file join $folder doubled.v]]
+    expect [lindex [block_repair::check $doubled $final fan] 1 end] "repair: fan in $doubled has 2 drivers"
     set path [block_repair::edited no_driver {" sky130_fd_sc_hd__dfxtp_1 fan_flop " " sky130_fd_sc_hd__dfxtp_1 other_flop "}]
     expect [block_repair::check $given $path fan] \
         [list 1 [list "repair: $path has no fan_flop, which drives fan"]]
