@@ -20,7 +20,7 @@ CHARACTERISATION_SOURCES := char/characterise.tcl char/deck.tcl char/parse.tcl c
 TYPICAL_LIBERTY := build/lib/$(LIBRARY_tt).lib
 SYNTHESIS_LIBERTY := build/lib/synth/$(LIBRARY_tt)_virtual.lib
 
-.PHONY: all mag lef verilog gds extract lib synthlib views check test signoff kit bench-char clean
+.PHONY: all mag lef verilog gds extract lib synthlib views audit check test signoff kit bench-char clean
 .DELETE_ON_ERROR:
 
 all: mag lef lib synthlib verilog block
@@ -116,14 +116,36 @@ bench-char: $(foreach configuration,$(CONFIGURATIONS),build/extracted/pg_nand2_1
 			|| exit 1; \
 	done
 
+# The relaxed table and the cut count on every cell, and the cut count on
+# the hd twins, which is reported and never gates. A run whose reports
+# differ from the committed ones fails, and make views copies them.
+AUDIT_SOURCES := audit/tech.tcl audit/run.tcl audit/magic.tcl rules/relaxed.tcl
+TWINS := nand2_1 nor2_1 a21oi_1 o21ai_1
+TWIN_LAYOUTS := $(TWINS:%=$(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/mag/sky130_fd_sc_hd__%.mag)
+REPORTS := rules cuts
+
+build/audit/rules.txt: $(ROW_CELLS:%=build/mag/%.mag) audit/rules.tcl $(AUDIT_SOURCES) | kit
+	tclsh audit/rules.tcl $@ $(ROW_CELLS:%=build/mag/%.mag)
+
+build/audit/cuts.txt: $(ROW_CELLS:%=build/mag/%.mag) audit/cuts.tcl audit/single_cuts.tcl $(AUDIT_SOURCES) | kit
+	tclsh audit/cuts.tcl $@ $(ROW_CELLS:%=build/mag/%.mag) --twins $(TWIN_LAYOUTS)
+
+audit: $(REPORTS:%=build/audit/%.txt)
+	@for report in $(REPORTS); do \
+		cmp -s build/audit/$$report.txt doc/reports/audit_$$report.txt \
+			|| { echo "make: doc/reports/audit_$$report.txt is not this run's report; make views copies it"; exit 1; }; \
+	done
+
 # Copy the built views over the committed ones
-views: mag lef verilog lib synthlib
+views: mag lef verilog lib synthlib $(REPORTS:%=build/audit/%.txt)
 	cp $(ROW_CELLS:%=build/mag/%.mag) mag/
 	cp $(ROW_CELLS:%=build/lef/%.lef) lef/
 	cp $(ROW_CELLS:%=build/verilog/%.v) verilog/
 	mkdir -p lib/synth
 	cp $(foreach corner,$(CORNERS),build/lib/$(LIBRARY_$(corner)).lib) lib/
 	cp $(SYNTHESIS_LIBERTY) lib/synth/
+	mkdir -p doc/reports
+	for report in $(REPORTS); do cp build/audit/$$report.txt doc/reports/audit_$$report.txt; done
 
 include block/block.mk
 
@@ -140,6 +162,8 @@ check:
 	echo "time: views $$(( $$(date +%s) - mark )) s"; \
 	mark=$$(date +%s); tclsh tests/run.tcl || status=1; \
 	echo "time: tests $$(( $$(date +%s) - mark )) s"; \
+	mark=$$(date +%s); $(MAKE) --no-print-directory audit || status=1; \
+	echo "time: audit $$(( $$(date +%s) - mark )) s"; \
 	mark=$$(date +%s); signoff run signoff/vuvia.toml || status=1; \
 	echo "time: signoff $$(( $$(date +%s) - mark )) s"; \
 	echo "== signoff/pending"; cat signoff/pending; \

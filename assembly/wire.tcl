@@ -11,6 +11,9 @@ namespace eval wire {
     # from our side edges. The first aoi21 with B1's contact 0.24 from the
     # edge failed abutment with npc.2.
     variable npc_edge 0.37
+    # The kit's li.1, the least width of li1, which the relaxed table
+    # leaves at the kit's value
+    variable li_width 0.17
     # Why the last arrangement failed
     variable failure {}
 }
@@ -398,7 +401,9 @@ proc wire::widenings {placed tops} {
     return [list $widened {}]
 }
 
-proc wire::nmos_columns {name placed tops} {
+# li1 of the contacted nMOS columns as {net box ...}, with the li1 that
+# pcells/fet.tcl draws over each column's licons.
+proc wire::nmos_column_shapes {name placed tops} {
     set levels [levels]
     set half [expr {$fet::cut / 2.0}]
     set wide [expr {$half + $fet::li_around}]
@@ -407,28 +412,31 @@ proc wire::nmos_columns {name placed tops} {
     if {$conflict ne ""} {
         error "cell $name: $conflict"
     }
+    set shapes {}
     dict for {column offsets} [dict get $placed nmos cuts] {
         set x [x $placed $column]
         set net [lindex $lower [expr {2 * $column}]]
         set bottom [expr {$net eq "VGND" ? 0 : [dict get $levels nmos_bottom]}]
         set low [lindex $offsets 0]
         set high [lindex $offsets end]
+        lappend shapes $net [list [expr {$x - $half}] $low [expr {$x + $half}] [expr {$high + $fet::cut}]]
         switch [dict get $widened $column] {
             {low high} {
-                shape::paint li [expr {$x - $wide}] $bottom [expr {$x + $wide}] [dict get $levels nmos_top]
+                lappend shapes $net [list [expr {$x - $wide}] $bottom [expr {$x + $wide}] [dict get $levels nmos_top]]
             }
             high {
-                shape::paint li [expr {$x - $half}] $bottom [expr {$x + $half}] [expr {$high + $fet::cut}]
-                shape::paint li [expr {$x - $wide}] $high [expr {$x + $wide}] [expr {$high + $fet::cut}]
+                lappend shapes $net [list [expr {$x - $half}] $bottom [expr {$x + $half}] [expr {$high + $fet::cut}]]
+                lappend shapes $net [list [expr {$x - $wide}] $high [expr {$x + $wide}] [expr {$high + $fet::cut}]]
             }
             low {
-                shape::paint li [expr {$x - $wide}] $bottom [expr {$x + $wide}] [expr {$low + $fet::cut}]
+                lappend shapes $net [list [expr {$x - $wide}] $bottom [expr {$x + $wide}] [expr {$low + $fet::cut}]]
             }
         }
         if {[dict exists $tops $column]} {
-            shape::paint li [expr {$x - $half}] $bottom [expr {$x + $half}] [dict get $tops $column]
+            lappend shapes $net [list [expr {$x - $half}] $bottom [expr {$x + $half}] [dict get $tops $column]]
         }
     }
+    return $shapes
 }
 
 # pMOS columns: li1 past the end cuts; VVDD columns rise to the header.
@@ -451,12 +459,14 @@ proc wire::pmos_columns {placed header} {
     }
 }
 
-# Trunks through the band and their bars; returns the pin box of each net.
-proc wire::trunks {placed plan} {
+# Trunks through the band and their bars: {shapes {net box ...} pins},
+# with the pin box of each net.
+proc wire::trunk_shapes {placed plan} {
     set levels [levels]
     set half [expr {$fet::cut / 2.0}]
     set wide [expr {$half + $fet::li_around}]
     set pad_bottom [dict get $levels pad_bottom]
+    set shapes {}
     set pins {}
     foreach trunk [dict get $plan trunks] {
         lassign $trunk net kind p q
@@ -466,13 +476,13 @@ proc wire::trunks {placed plan} {
             down {
                 set top [dict get $levels nmos_top]
                 set bar [expr {$top - $fet::cut}]
-                shape::paint li [expr {$xp - $half}] $bar [expr {$xp + $half}] [dict get $levels pmos_bottom]
-                shape::paint li [expr {min($xp - $half, $xq - $wide)}] $bar [expr {max($xp + $half, $xq + $wide)}] $top
+                lappend shapes $net [list [expr {$xp - $half}] $bar [expr {$xp + $half}] [dict get $levels pmos_bottom]]
+                lappend shapes $net [list [expr {min($xp - $half, $xq - $wide)}] $bar [expr {max($xp + $half, $xq + $wide)}] $top]
                 set x $xp
             }
             up {
                 set bottom [dict get $levels pmos_bottom]
-                shape::paint li [expr {min($xp, $xq) - $half}] $bottom [expr {max($xp, $xq) + $half}] [expr {$bottom + $fet::cut}]
+                lappend shapes $net [list [expr {min($xp, $xq) - $half}] $bottom [expr {max($xp, $xq) + $half}] [expr {$bottom + $fet::cut}]]
                 set x $xq
             }
             straight {
@@ -481,7 +491,7 @@ proc wire::trunks {placed plan} {
         }
         dict set pins $net [list [expr {$x - $half}] $pad_bottom [expr {$x + $half}] [expr {$pad_bottom + $fet::cut}]]
     }
-    return $pins
+    return [dict create shapes $shapes pins $pins]
 }
 
 # met1 of the bridges and crossings and their mcons, before anything is
@@ -656,20 +666,258 @@ proc wire::logic {name placed header} {
     }
     dict with arranged {}
     set gates [dict get $placed gates]
-    set tops [rising $placed $plan $raised]
+    set shapes [li_shapes $name $placed $arranged]
 
-    nmos_columns $name $placed $tops
+    foreach {net box} [concat [dict get $shapes columns] [dict get $shapes trunks]] {
+        shape::fill li $box
+    }
     pmos_columns $placed $header
-    set pins [trunks $placed $plan]
-    set pins [dict merge [metal $name $placed $plan $raised] $pins]
+    set pins [dict merge [metal $name $placed $plan $raised] [dict get $shapes pins]]
 
     # Gate contacts
-    set upper [dict get $placed upper]
     dict for {index pad} $pads {
         lassign $pad x style count
         set gate [lindex $gates $index]
-        lassign [fet::poly_contact $x [band_cut_bottom] $count $gate [expr {$gate + $fet::length}] $style] - li
-        dict set pins [lindex $upper [expr {2 * $index + 1}]] $li
+        fet::poly_contact $x [band_cut_bottom] $count $gate [expr {$gate + $fet::length}] $style
+    }
+    foreach {net li} [dict get $shapes pads] {
+        dict set pins $net $li
+    }
+
+    # Second mcons beside single ones
+    set second [second_cuts $placed $plan $raised [dict get $shapes all] [dict get $shapes pads]]
+    foreach box [dict get $second cuts] {
+        shape::fill mcon $box
+    }
+    foreach {net box} [dict get $second li] {
+        shape::fill li $box
+    }
+    foreach {net box} [dict get $second metal] {
+        shape::fill metal1 $box
     }
     return [dict create pins $pins raised $raised plan $plan]
+}
+
+# li1 of the logic rows' lower half as {net box ...}, before it is drawn:
+# columns, trunks and pads (the gate contacts' li1), their pins, and all
+# of them with the VGND rail.
+proc wire::li_shapes {name placed arranged} {
+    dict with arranged {}
+    set gates [dict get $placed gates]
+    set upper [dict get $placed upper]
+    set columns [nmos_column_shapes $name $placed [rising $placed $plan $raised]]
+    set trunks [trunk_shapes $placed $plan]
+    set contacts {}
+    dict for {index pad} $pads {
+        lassign $pad x style count
+        set gate [lindex $gates $index]
+        lassign [fet::poly_contact_shape $x [band_cut_bottom] $count $gate [expr {$gate + $fet::length}] $style] - li
+        lappend contacts [lindex $upper [expr {2 * $index + 1}]] $li
+    }
+    set rail [list VGND [list 0 [expr {-$frame::li_rail / 2.0}] [dict get $placed width] [expr {$frame::li_rail / 2.0}]]]
+    return [dict create columns $columns trunks [dict get $trunks shapes] pins [dict get $trunks pins] \
+        pads $contacts all [concat $columns [dict get $trunks shapes] $contacts $rail]]
+}
+
+# Least distance between two boxes {x1 y1 x2 y2}, 0 where they touch.
+proc wire::distance {first second} {
+    lassign $first x1 y1 x2 y2
+    lassign $second u1 v1 u2 v2
+    set dx [expr {max(0.0, max($u1 - $x2, $x1 - $u2))}]
+    set dy [expr {max(0.0, max($v1 - $y2, $y1 - $v2))}]
+    return [expr {hypot($dx, $dy)}]
+}
+
+# Whether BOX of NET keeps SPACE from every box of SHAPES {net box ...}
+# that is not its own, and from every box of its own net that it does not
+# touch, unless a box of its net, in SHAPES or in ALSO, fills the gap
+# between the two. A gap left open would be a notch.
+proc wire::clear {net box shapes space {also {}}} {
+    set own {}
+    foreach {other other_box} $shapes {
+        if {$other eq $net} {
+            lappend own $other_box
+        }
+    }
+    lappend own {*}$also
+    foreach {other other_box} $shapes {
+        set apart [distance $box $other_box]
+        if {$apart >= $space - 1e-6 || ($other eq $net && $apart < 1e-6)} {
+            continue
+        }
+        if {$other ne $net} {
+            return 0
+        }
+        set gap [gap $box $other_box]
+        set filled 0
+        foreach cover $own {
+            lassign $cover u1 v1 u2 v2
+            lassign $gap x1 y1 x2 y2
+            if {$u1 <= $x1 + 1e-6 && $v1 <= $y1 + 1e-6 && $u2 >= $x2 - 1e-6 && $v2 >= $y2 - 1e-6} {
+                set filled 1
+                break
+            }
+        }
+        if {!$filled} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# The box between two boxes that do not touch: across the gap where they
+# are apart, over their common span where they overlap.
+proc wire::gap {first second} {
+    set box {}
+    foreach low {0 1} {
+        set high [expr {$low + 2}]
+        set a1 [lindex $first $low]
+        set a2 [lindex $first $high]
+        set b1 [lindex $second $low]
+        set b2 [lindex $second $high]
+        if {$a2 <= $b1} {
+            lappend box $a2 $b1
+        } elseif {$b2 <= $a1} {
+            lappend box $b2 $a1
+        } else {
+            lappend box [expr {max($a1, $b1)}] [expr {min($a2, $b2)}]
+        }
+    }
+    lassign $box x1 x2 y1 y2
+    return [list $x1 $y1 $x2 $y2]
+}
+
+# A second mcon for each nMOS landing that takes one, at the nearest place
+# on the 5 nm grid beside or above it that li1 and met1 can reach with our
+# spacings: li1 as a bar at the new cut's height from the column, met1 as
+# the landing's met1 widened to the new cut and a column over it. The met1
+# keeps the kit's m1.2 from a router's mcon anywhere on a gate contact's
+# li1, as the contacts' placement does (R23). Returns a dict of cuts
+# (boxes), li and metal ({net box ...}).
+proc wire::second_cuts {placed plan raised li_shapes pad_shapes} {
+    set levels [levels]
+    set width [dict get $placed width]
+    set tile [via::kind mcon tile]
+    set enclosure [relaxed::value m1.4]
+    set around [expr {$enclosure + $tile / 2.0}]
+    set half [expr {$fet::cut / 2.0}]
+    set li_space [relaxed::value li.3]
+    set li_width $wire::li_width
+    set metal_space [relaxed::value m1.2]
+    set cut_space [relaxed::value ct.2]
+    set bottom [dict get $levels metal_bottom]
+    set single_top [dict get $levels single_top]
+    set low_cut [lindex [dict get $levels nmos_cuts] 0]
+    set reach [expr {[dict get $levels pmos_bottom] - $li_space}]
+    set metal [metal_shapes $placed $plan $raised]
+    set metal_shapes [dict get $metal shapes]
+    set cuts [dict get $metal cuts]
+    set access {}
+    foreach {net li} $pad_shapes {
+        lassign $li x1 y1 x2 y2
+        lappend access $net [list [expr {$x1 - $enclosure}] [expr {$y1 - $enclosure}] \
+            [expr {$x2 + $enclosure}] [expr {$y2 + $enclosure}]]
+    }
+    set lower [dict get $placed lower]
+    set added [dict create cuts {} li {} metal {}]
+    foreach column [landings $plan] {
+        if {$column in $raised} {
+            continue
+        }
+        set x [x $placed $column]
+        set net [lindex $lower [expr {2 * $column}]]
+        set first [list [expr {$x - $tile / 2.0}] $low_cut [expr {$x + $tile / 2.0}] [expr {$low_cut + $tile}]]
+        set own {}
+        foreach {other box} $li_shapes {
+            if {$other eq $net && [distance $box [list [expr {$x - $half}] $low_cut [expr {$x + $half}] $low_cut]] < 1e-6} {
+                lappend own $box
+            }
+        }
+        set places {}
+        for {set step_x -120} {$step_x <= 120} {incr step_x} {
+            for {set step_y 0} {$step_y <= 120} {incr step_y} {
+                set dx [expr {$step_x * 0.005}]
+                set dy [expr {$step_y * 0.005}]
+                lappend places [list [expr {hypot($dx, $dy)}] $dx $dy]
+            }
+        }
+        foreach place [lsort -real -index 0 $places] {
+            lassign $place - dx dy
+            lassign $first x1 y1 x2 y2
+            set cut [lmap value [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]] {shape::snap $value}]
+            lassign $cut c1 c2 c3 c4
+            if {$c4 > $reach + 1e-6} {
+                continue
+            }
+            if {![clear - $cut [concat {*}[lmap box $cuts {list + $box}]] $cut_space]} {
+                continue
+            }
+            # The bar runs from the cut to the column's li1 at its height
+            set beside [lmap box $own {
+                if {[lindex $box 1] >= $c4 - 1e-6 || [lindex $box 3] <= $c2 + 1e-6} continue
+                set box
+            }]
+            if {![llength $beside]} {
+                continue
+            }
+            set left [tcl::mathfunc::min {*}[lmap box $beside {lindex $box 0}]]
+            set right [tcl::mathfunc::max {*}[lmap box $beside {lindex $box 2}]]
+            set bar [list [expr {min($c1, $right)}] $c2 [expr {max($c3, $left)}] $c4]
+            # A bar that meets the column's side over less than li.1 leaves
+            # a neck that narrow between the two corners, so it runs on
+            # along the side to make the join li.1 long.
+            if {$c1 > $right - 1e-6 || $c3 < $left + 1e-6} {
+                set edge [expr {$c1 > $right - 1e-6 ? $right : $left}]
+                set index [expr {$c1 > $right - 1e-6 ? 2 : 0}]
+                set joined 0
+                foreach box $beside {
+                    if {abs([lindex $box $index] - $edge) < 1e-6} {
+                        set joined [expr {max($joined, min($c4, [lindex $box 3]) - max($c2, [lindex $box 1]))}]
+                        set side $box
+                    }
+                }
+                if {$joined < $li_width - 1e-6} {
+                    lassign $side - bottom_of_side - top_of_side
+                    if {$top_of_side - $bottom_of_side < $li_width - 1e-6} {
+                        continue
+                    }
+                    if {$top_of_side < $c4} {
+                        lset bar 1 [expr {$top_of_side - $li_width}]
+                    } else {
+                        lset bar 3 [expr {$bottom_of_side + $li_width}]
+                    }
+                }
+            }
+            if {[lindex $bar 0] < $li_space / 2.0 - 1e-6 || [lindex $bar 2] > $width - $li_space / 2.0 + 1e-6} {
+                continue
+            }
+            if {![clear $net $bar $li_shapes $li_space]} {
+                continue
+            }
+            set widened [list [expr {min($c1, $x - $tile / 2.0) - $enclosure}] $bottom \
+                [expr {max($c3, $x + $tile / 2.0) + $enclosure}] $single_top]
+            set over [list [expr {$c1 - $enclosure}] $bottom [expr {$c3 + $enclosure}] [expr {max($single_top, $c4 + $enclosure)}]]
+            set fits 1
+            foreach box [list $widened $over] {
+                lassign $box m1 - m3 m4
+                if {$m1 < $metal_space / 2.0 - 1e-6 || $m3 > $width - $metal_space / 2.0 + 1e-6
+                        || $m4 > [dict get $levels metal_top] + 1e-6
+                        || ![clear $net $box $metal_shapes $metal_space [list $widened $over]]
+                        || ![clear $net $box $access [relaxed::kit m1.2]]} {
+                    set fits 0
+                }
+            }
+            if {!$fits} {
+                continue
+            }
+            lappend cuts $cut
+            lappend li_shapes $net $bar
+            lappend metal_shapes $net $widened $net $over
+            dict lappend added cuts $cut
+            dict lappend added li $net $bar
+            dict lappend added metal $net $widened $net $over
+            break
+        }
+    }
+    return $added
 }

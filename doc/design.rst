@@ -128,7 +128,9 @@ pg_aoi21_1  n1 bridged in met1 over the pMOS row, past the VVDD column; Y in met
 pg_oai21_1  Y straight up column 0 and bridged in met1 over the pMOS row; n2 bridged in met1 over the nMOS row, past VGND
 ==========  ==========================================================================================================
 
-pg_aoi21_1's Y met1 climbs along the right side edge, not over its pMOS column. Over the column it covered B1's gate contact, and the first demo block with the cell stopped in global routing with no access point on B1 (R23). Every gate contact now leaves room for a router's mcon anywhere on its li1, with the kit's m1.2 to the cell's met1. The same rule keeps pg_aoi21_1's Y nMOS column from rising into the band for a second mcon, so it takes one. Gate contacts also keep 0.37 um from the side edges, since Magic's NPC around them must keep npc.2 from hd's NPC at the edge (R24). Where the contacts do not fit with the rows centred, the rows move sideways until they do, but all four cells sit centred now.
+pg_aoi21_1's Y met1 climbs along the right side edge, not over its pMOS column. Over the column it covered B1's gate contact, and the first demo block with the cell stopped in global routing with no access point on B1 (R23). Every gate contact now leaves room for a router's mcon anywhere on its li1, with the kit's m1.2 to the cell's met1. The same rule keeps pg_aoi21_1's Y nMOS column from rising into the band for a second mcon.
+
+An nMOS landing that cannot rise takes its second mcon beside or above the first instead. assembly/wire.tcl tries each place on the 5 nm grid within 0.6 um, nearest first, and takes the first where an li1 bar from the column and met1 widened from the landing keep our li.3 and m1.2 from everything else, leave no notch, and keep the kit's m1.2 from a router's mcon on any gate contact. pg_aoi21_1's Y takes its second mcon 0.21 um left of the first, over A1's gate and the uncontacted n2 column. pg_oai21_1's right n2 column takes it above and to the right, towards the side edge. The cut audit found both places (see "The audits"). Gate contacts also keep 0.37 um from the side edges, since Magic's NPC around them must keep npc.2 from hd's NPC at the edge (R24). Where the contacts do not fit with the rows centred, the rows move sideways until they do, but all four cells sit centred now.
 
 The pMOS VVDD column of each cell lines up with a header drain, so the header moves sideways too. In pg_aoi21_1 and pg_oai21_1 the one VVDD column stands under the first drain, and the second drain's li1 ends at the VVDD bar above the headers.
 
@@ -139,16 +141,15 @@ pg_oai21_1's B1 pull-up is 0.7 um wide beside 1.0 um ones. The wider diffusion e
 Single cuts
 -----------
 
-The cut audit of step 5 will list every node with one cut. These are the ones we draw.
+audit/cuts.tcl passes a node that one cut joins only where audit/single_cuts.tcl gives the reason. These are the ones we draw, the same in S0, S1 and S2.
 
 =====================  =====================================  =================================================================================================================================
 cell                   node                                   why one cut
 =====================  =====================================  =================================================================================================================================
 pg_nand2_1, pg_nor2_1  gate contacts of A and B               the band holds one row of licons, and along it a second licon comes within npc.2 of the side edge or li.3 of Y's trunk
 pg_aoi21_1             gate contacts of A1 and B1             A1 sits between the gate lines of A2 and B1, and B1 between A1's contact and the access room beside Y's met1 lane; A2's contact has two
-pg_aoi21_1             Y's nMOS column to met1                its li1 stops li.3 under the gate contacts, which leaves room for one mcon above the VGND rail's m1.2, and rising into the band for a second leaves B1's contact no access
 pg_oai21_1             gate contacts of B1, A1 and A2         B1 between Y's trunk and A1's contact, A1 between the gate lines of B1 and A2, A2 between A1's contact and npc.2 of the side edge
-pg_oai21_1             n2's two nMOS columns to met1          as Y's nMOS column of pg_aoi21_1; no pitch set of the sweep fits the three contacts with either column risen
+pg_oai21_1             n2's left nMOS column to met1          li.3 from the Y and VGND columns and the gate contacts and m1.2 from the VGND rail leave it 0.52 by 0.445 um, where two mcons stand at most 0.208 um apart, under ct.2
 =====================  =====================================  =================================================================================================================================
 
 Figures at tt
@@ -163,17 +164,17 @@ pg_nor2_1_s0   113.3   1.00         0.94         181                  181
 pg_nor2_1_s1   148.5   1.31         1.23         181                  1.41
 pg_nor2_1_s2   130.8   1.15         1.08         181                  1.41
 nor2_1         120.7                             1.97
-pg_aoi21_1_s0  130.2   1.00         0.90         240                  240
-pg_aoi21_1_s1  171.7   1.32         1.19         240                  1.40
-pg_aoi21_1_s2  150.9   1.16         1.05         240                  1.40
+pg_aoi21_1_s0  131.1   1.00         0.91         240                  240
+pg_aoi21_1_s1  173.0   1.32         1.20         240                  1.40
+pg_aoi21_1_s2  152.0   1.16         1.05         240                  1.40
 a21oi_1        144.2                             1.65
-pg_oai21_1_s0  134.0   1.00         0.98         186                  186
-pg_oai21_1_s1  176.8   1.32         1.29         186                  1.58
-pg_oai21_1_s2  155.0   1.16         1.13         186                  1.58
+pg_oai21_1_s0  134.5   1.00         0.98         186                  186
+pg_oai21_1_s1  177.5   1.32         1.29         186                  1.58
+pg_oai21_1_s2  155.6   1.16         1.13         186                  1.58
 o21ai_1        137.4                             1.05
 =============  ======  ===========  ===========  ===================  ===============
 
-As with pg_nand2_1, S1 and S2 slow the rising edge through the header and leave the falling edge within 1 ps of S0's. S0 is up to 10 % faster than its twin, because its pull-ups are SVT, and leaks 92 to 177 times as much awake. Asleep, S1 and S2 draw 0.58 to 0.85 % of S0's leakage. The specification's rows bind that share. ``signoff sim signoff/vuvia.toml leakage --corner tt`` gives 0.00776 (S1) and 0.00778 (S2) for pg_nor2_1, 0.00581 and 0.00582 for pg_aoi21_1 and 0.00849 and 0.00850 for pg_oai21_1, against a bound of 1.0. The deck benches/leakage.sp is written by benches/leakage.tcl from the descriptions, and test leakage_bench_deck_is_generated keeps the two in step.
+As with pg_nand2_1, S1 and S2 slow the rising edge through the header and leave the falling edge within 1.1 ps of S0's. S0 is up to 9 % faster than its twin, because its pull-ups are SVT, and leaks 92 to 177 times as much awake. Asleep, S1 and S2 draw 0.58 to 0.85 % of S0's leakage. The specification's rows bind that share. ``signoff sim signoff/vuvia.toml leakage --corner tt`` gives 0.00776 (S1) and 0.00778 (S2) for pg_nor2_1, 0.00581 and 0.00582 for pg_aoi21_1 and 0.00849 and 0.00850 for pg_oai21_1, against a bound of 1.0. The deck benches/leakage.sp is written by benches/leakage.tcl from the descriptions, and test leakage_bench_deck_is_generated keeps the two in step.
 
 Sleep
 =====
@@ -183,6 +184,36 @@ While SLEEP is high, VVDD decays and Y holds no logic value, so the Verilog mode
 We count a cell's leakage as the current it draws from VPWR and VPB together. In a block the tap cells tie VPB to VPWR, and a sleeping S1 or S2 cell draws almost all of its current through the n-well (C2 in "vuvia-header: design review table"). The leakage bench of the specification's rows and the Liberty files take that sum, as the specification's rows describe it.
 
 Waking takes time that the views show. After SLEEP falls, the header charges VVDD and Y, which at the largest load of the grid takes about ten times as long as at the middle load (C3). The Liberty files carry an arc from SLEEP to Y over the slew and load grid, and the Verilog models a path delay from SLEEP. The datasheets of step 6 will give the wake-up at the largest load.
+
+The audits
+==========
+
+Kit DRC passes a spacing at the kit's minimum, and LVS passes a node that has lost one of its two cuts. Two audits of our own catch both, and ``make audit`` runs them on every cell in every configuration before the sign-off run. Each writes a short report, which ``make views`` copies into doc/reports/.
+
+The relaxed table
+-----------------
+
+audit/rules.tcl derives a DRC style from the kit's sky130A.tech at each run and checks every cell with it in Magic. Each row of rules/relaxed.tcl names the kit rules it changes, since the tech file names them its own way (ct.2 is mcon.2, difftap.3 is diff/tap.3). Most rows raise the kit's statements of those rules, where they hold the kit's value, to ours, so poly.2's 0.21 um becomes 0.25 um. The spacings and enclosures of cuts (licon.2, licon.5a, licon.8, ct.2, m1.4, via.2 and via.4a) are stated again on the cut layers that Magic writes into the GDS, because a contact area always yields the kit's spacing between its own cuts (R5). Test audit_layers_vuvia_cuts_are_magic_gds_cuts shows that those layers are Magic's GDS cuts box for box. The kit's statements of poly.7 and diff/tap.8 leave out pfet_01v8_hvt, the device of our headers, so the audit adds it (R29). Corners count by their distance (R28). A row that maps to no kit rule, and a kit rule that the tech file lacks, stop the audit.
+
+The 18 rows find no violation in the 13 cells (doc/reports/audit_rules.txt). The tests draw each row at our value, 5 nm under it and at the kit's value, and the audit passes the first and fails the other two with that row alone.
+
+The cut count
+-------------
+
+audit/cuts.tcl has Magic write each cell's CIF with the same cut layers. For licon, mcon and via it finds each pair of touching conductor pieces and counts the cuts between them, with diffusion split at every gate. A pair joined by one cut fails the audit unless audit/single_cuts.tcl names it with its reason ("The first-release functions", "Single cuts"). The count runs on the hd twins too, and there it is only reported. The table gives the S1 cells. S0 has one licon pair fewer and one mcon pair more than S1 (the bypass and no D1), and S2 one licon pair more.
+
+==========  ======================  =====================  ========================  ======================
+cell        licon pairs, one cut    mcon pairs, one cut    hd twin                   twin's licon pairs, one cut
+==========  ======================  =====================  ========================  ======================
+pg_nand2_1  10, 2                   3, 0                   sky130_fd_sc_hd__nand2_1  7, 2
+pg_nor2_1   10, 2                   3, 0                   sky130_fd_sc_hd__nor2_1   7, 2
+pg_aoi21_1  13, 2                   7, 0                   sky130_fd_sc_hd__a21oi_1  10, 7
+pg_oai21_1  13, 3                   7, 1                   sky130_fd_sc_hd__o21ai_1  10, 7
+==========  ======================  =====================  ========================  ======================
+
+The twins' two mcon pairs each have more than one cut. Our single cuts are the gate contacts that the one-cut band between the rows holds, and pg_oai21_1's left n2 landing. hd's a21oi_1 and o21ai_1 join 7 of their 10 licon pairs with one cut, where every contacted diffusion column of ours takes two. pg_sleeptie_1 has no single cut.
+
+The first run of the cut audit found one mcon on pg_aoi21_1's Y landing and on pg_oai21_1's right n2 landing, where a probe drew a second one clean. assembly/wire.tcl now searches for the place of a second mcon ("Wiring"), and both landings have two.
 
 Characterisation
 ================
@@ -454,21 +485,21 @@ figure                 value
 =====================  ==============================================================
 die                    88.10 by 88.10 um
 core                   85.56 by 84.32 um
-utilisation            48.5 %, fill left out
+utilisation            47.7 %, fill left out
 each of the 12 gates   4, and a fifth pg_aoi21_1_s1 that drives ``spread``
 pg_sleeptie_1          8
 hd flip-flops          81
 hd logic               48 xor2_1
 isolation cells        24
-buffers and inverters  44 (9 in the sleep tree, 35 inserted by the flow)
+buffers and inverters  42 (9 in the sleep tree, 33 inserted by the flow)
 tap cells              99
-fill cells             712
-wire length            4338 um
-flow stages            synth 2.1 s, floorplan 6.0 s, place 9.5 s, cts 10.3 s, route 99.5 s, finish 11.0 s
-flow wall time         177 s, as ``make block`` printed it
+fill cells             702
+wire length            4341 um
+flow stages            synth 2.5 s, floorplan 6.2 s, place 22.4 s, cts 9.2 s, route 92.0 s, finish 11.9 s
+flow wall time         185 s, as ``make block`` printed it
 =====================  ==============================================================
 
-block/repair.tcl on the same run printed that the flow inserted 35 buffers and inverters, 3 of them before pg inputs and 2 after pg outputs. ``broadcast`` carries 1 inserted buffer to its 24 loads and ``spread`` carries 2, and the two on ``spread`` count both after a pg output and before pg inputs. The other 32 are the flow's 16 port buffers and the 16 buffers and inverters of its clock tree. The wall time holds ORFS's own start-up for each stage, which the stage times leave out. At a 5 ns clock the block meets timing at tt with 2.90 ns of setup slack and 0.38 ns of hold slack, by the flow's 6_finish.rpt of the same run. block/constraint.sdc gives the clock, input and output delays of 20 % of the period and the fanout limit, and the flow times with our tt Liberty beside the platform's. signoff's routed check passes on it: the block uses every row cell as drawn, Magic's and KLayout's DRC find nothing, and its LVS matches 3221 devices (build/signoff/vuvia/routed/netgen.out of the sign-off run on the same block).
+block/repair.tcl on the same run printed that the flow inserted 33 buffers and inverters, 3 of them before pg inputs and 2 after pg outputs. ``broadcast`` carries 1 inserted buffer to its 24 loads and ``spread`` carries 2, and the two on ``spread`` count both after a pg output and before pg inputs. The other 30 are the flow's 16 port buffers and the 14 buffers and inverters of its clock tree. The wall time holds ORFS's own start-up for each stage, which the stage times leave out. At a 5 ns clock the block meets timing at tt with 2.91 ns of setup slack and 0.38 ns of hold slack, by the flow's 6_finish.rpt of the same run. block/constraint.sdc gives the clock, input and output delays of 20 % of the period and the fanout limit, and the flow times with our tt Liberty beside the platform's. signoff's routed check passes on it: the block uses every row cell as drawn, Magic's and KLayout's DRC find nothing, and its LVS matches 3209 devices (build/signoff/vuvia/routed/netgen.out of the sign-off run on the same block).
 
 .. image:: images/block.png
    :alt: the routed demo block

@@ -2,7 +2,7 @@
 vuvia-header: design review table
 =====================================
 
-This table follows each finding of the plan's review ("Design review of the architecture") and of the review cases that came later, from the failing case to the test or run that covers it. Findings R1 to R12 are the plan review's. R13 to R18 came from sign-off runs of our first build and from reading its layout, R19 and R20 from the tests of the characterisation, R21 from the demo block, R22 to R24 from the sign-off runs and the demo block of the three functions that joined pg_nand2_1 in step 4, and R25 to R27 from running the block recipe on a design that is not ours. C1 to C3 are the cases of the second review of the plan. A finding whose part is not built yet names the step of the plan ("vuvia-header: architecture", Order of work) that builds it, and stays in signoff/pending until its test exists.
+This table follows each finding of the plan's review ("Design review of the architecture") and of the review cases that came later, from the failing case to the test or run that covers it. Findings R1 to R12 are the plan review's. R13 to R18 came from sign-off runs of our first build and from reading its layout, R19 and R20 from the tests of the characterisation, R21 from the demo block, R22 to R24 from the sign-off runs and the demo block of the three functions that joined pg_nand2_1 in step 4, R25 to R27 from running the block recipe on a design that is not ours, and R28 and R29 from the audits of step 5. C1 to C3 are the cases of the second review of the plan. A finding whose part is not built yet names the step of the plan ("vuvia-header: architecture", Order of work) that builds it, and stays in signoff/pending until its test exists.
 
 Unless a row says otherwise, "the sign-off run" is ``signoff run signoff/vuvia.toml`` on the row cells, as ``make check`` runs it.
 
@@ -22,7 +22,7 @@ Findings
      - header poly 0.115 um above the logic poly where the gates share x
      - blocker
      - header pdiff from 3.07 um, so its poly starts 0.25 um above the logic poly at 2.67 um
-     - the sign-off run's drc (kit KLayout deck and Magic's full rules) passes on S0, S1 and S2; "vuvia-header: design of the cells" gives the stack as drawn. The relaxed audit comes in step 5.
+     - the sign-off run's drc (kit KLayout deck and Magic's full rules) passes on S0, S1 and S2; "vuvia-header: design of the cells" gives the stack as drawn. ``make audit`` finds no spacing of the relaxed table below our value in any of the 13 cells (doc/reports/audit_rules.txt).
    * - R2
      - nMOS poly 0.19 um from hd poly in the row below
      - minor
@@ -32,7 +32,7 @@ Findings
      - an inner gate's contact pad 0.24 um from its neighbours at a 0.46 pitch
      - major
      - the inner contact keeps poly.2 from both neighbouring gate lines, which takes 0.48 of gate pitch around it if it sits on its gate, or 0.46 on one side where it leans to the other; cells whose contacts all go outward take 0.46 (R15). pg_aoi21_1 (A1 inner) and pg_oai21_1 (A1 inner) place the contact by assembly/wire.tcl's search, and both take 6 sites, the fewest that hold it ("vuvia-header: design of the cells", "The first-release functions")
-     - the sign-off run's drc (kit KLayout deck and Magic's full rules) and abutment pass on pg_aoi21_1 and pg_oai21_1 in S0, S1 and S2. Test wire_pad_fits_refuses_past_poly_spacing refuses a contact 5 nm closer to a neighbouring gate line than poly.2 allows. The relaxed audit comes in step 5.
+     - the sign-off run's drc (kit KLayout deck and Magic's full rules) and abutment pass on pg_aoi21_1 and pg_oai21_1 in S0, S1 and S2. Test wire_pad_fits_refuses_past_poly_spacing refuses a contact 5 nm closer to a neighbouring gate line than poly.2 allows. ``make audit`` finds no poly.2 below 0.25 um in any of the 13 cells, and tests audit_rules_poly_2_past and audit_rules_poly_2_kit show that it finds one at 0.245 and 0.21 um.
    * - R4
      - the description check accepted rows whose gate orders differ
      - major
@@ -42,7 +42,7 @@ Findings
      - Magic writes kit cut spacing from any contact area
      - major
      - every licon and mcon is its own 0.17 um tile at our spacing
-     - tests spacing_* run audit/spacing.py on the written GDS of the three cells, and it finds two licon tiles 0.185 um apart and passes them at 0.19 um. The audit of every rule comes in step 5.
+     - audit/rules.tcl checks licon.2, ct.2 and via.2, and the enclosures of the cuts, on the cut layers that Magic writes, and ``make audit`` finds none below our value in the 13 cells. Tests audit_rules_licon_2_area, audit_rules_ct_2_area and audit_rules_via_2_area: a single contact area that Magic writes as two cuts at the kit's spacing fails, and two contacts of their own at our spacing pass (audit_rules_licon_2_at).
    * - R6
      - VPWR rail mcons at every site would short VVDD
      - minor
@@ -153,6 +153,16 @@ Findings
      - minor
      - block/config.mk sets SKIP_GATE_CLONING; pin swapping stays, because it exchanges only commutative inputs and leaves the master alone
      - test block_cloning_copies_pg_gates_unless_skipped (two gates become four by default and stay two with -skip_gate_cloning); block/repair.tcl on the demo block
+   * - R28
+     - Magic measures a corner by the larger of its two offsets, so pg_nor2_1's staggered li1 widenings (R18), 0.13 um across and 0.19 um up from each other and 0.23 um apart, broke li.3 (0.20 um) at two corners in each configuration
+     - minor
+     - audit/rules.tcl measures corners by their distance (Magic's ``drc euclidean on``), which is how the stagger was drawn ("vuvia-header: design of the cells", "Wiring"). Kit DRC still measures them Magic's way at the kit's values.
+     - tests audit_rules_li_3_corner_x130_y190 and _x190_y130 (0.230 um) pass, audit_rules_li_3_corner_x140_y140 (0.198 um) and _x195_y040 (0.199 um) fail; ``make audit`` on pg_nor2_1
+   * - R29
+     - the kit's tech file states poly.7 (diffusion past a gate) and diff/tap.8 (nwell around pdiff) without pfet_01v8_hvt, the device of our headers, so an audit of those statements alone passed a header with 0.265 um of diffusion past its gate
+     - major
+     - audit/rules.tcl adds pfethvt beside pfet in poly.7's statements, and states difftap.8 again on Magic's CIF layers over the diffusion and channels of every pFET
+     - tests audit_rules_poly_7_hvt_past_framed and audit_rules_difftap_8_hvt_channel_framed fail as the same cases drawn with pfet_01v8 do; test audit_rules_adds_pfethvt_to_poly_7
    * - C1
      - an S0 gate read by a sleeping S1 or S2 gate draws microamps through its whole sleep
      - major

@@ -482,3 +482,73 @@ test fet_poly_contact_shape_refuses_unknown_style {
     expect [refusal {fet::poly_contact_shape 1.0 1.115 1 1.01 1.16 sideways}] \
         "fet: no contact style 'sideways'; the styles are across and along"
 }
+
+# Second mcons of the nMOS landings that take one, on the cells as built
+proc wire_test::second_cuts {name placed {extra {}}} {
+    set arranged [wire::arrange $placed]
+    set shapes [wire::li_shapes $name $placed $arranged]
+    set second [wire::second_cuts $placed [dict get $arranged plan] [dict get $arranged raised] \
+        [concat [dict get $shapes all] $extra] [dict get $shapes pads]]
+    return [dict map {key boxes} $second {lmap value $boxes {
+        if {[llength $value] == 4} {lmap number $value {format %.3f $number}} else {set value}
+    }}]
+}
+
+# Y's landing in column 2 (cut 1.52 to 1.69) takes its second mcon 0.21
+# to the left, over A1's gate and the uncontacted n2 column, with li1 from
+# 1.14 0.35 past the VGND column's li1.
+test wire_second_cuts_aoi21_beside {
+    set second [wire_test::second_cuts pg_aoi21_1 [wire_test::aoi21]]
+    expect [dict get $second cuts] {{1.140 0.470 1.310 0.640}}
+    expect [dict get $second li] {Y {1.140 0.470 1.440 0.640}}
+}
+
+# An li1 box of another net 0.195 left of that li1 moves the second mcon
+# on; at 0.20 it stays.
+test wire_second_cuts_aoi21_moves_past_li_spacing {
+    set second [wire_test::second_cuts pg_aoi21_1 [wire_test::aoi21] {X {0.745 0.47 0.945 0.64}}]
+    if {[dict get $second cuts] eq {{1.140 0.470 1.310 0.640}}} {
+        error "the second mcon stayed 0.195 from another net's li1"
+    }
+    set second [wire_test::second_cuts pg_aoi21_1 [wire_test::aoi21] {X {0.74 0.47 0.94 0.64}}]
+    expect [dict get $second cuts] {{1.140 0.470 1.310 0.640}}
+}
+
+# pg_oai21_1's right n2 landing (cut 2.185 to 2.355 at 0.47) takes its
+# second mcon above and to the right, 0.2147 from the first. Its li1 bar
+# reaches down to 0.745, so that it meets the column's li1 (to 0.915) over
+# li.1's 0.17 and leaves no neck. The left landing, between Y, VGND and
+# the gate contacts, has no room.
+test wire_second_cuts_oai21_above_right_only {
+    set second [wire_test::second_cuts pg_oai21_1 [wire_test::oai21]]
+    expect [dict get $second cuts] {{2.445 0.830 2.615 1.000}}
+    expect [dict get $second li] {n2 {2.435 0.745 2.615 1.000}}
+}
+
+test wire_second_cuts_none_without_landings {
+    expect [wire_test::second_cuts pg_nand2_1 [wire_test::nand2]] {cuts {} li {} metal {}}
+}
+
+# Another net at our spacing passes, 5 nm closer fails; the nearer box
+# decides whichever comes first.
+test wire_clear_other_net_at_spacing {
+    expect [wire::clear A {0 0 1 1} {B {1.2 0 2 1}} 0.2] 1
+    expect [wire::clear A {0 0 1 1} {B {1.195 0 2 1}} 0.2] 0
+    expect [wire::clear A {0 0 1 1} {B {1.3 0 2 1} C {1.195 0 2 1}} 0.2] 0
+    expect [wire::clear A {0 0 1 1} {C {1.195 0 2 1} B {1.3 0 2 1}} 0.2] 0
+}
+
+# A box of its own net 0.1 away leaves a notch unless a third box of the
+# net fills the gap.
+test wire_clear_own_net_notch {
+    expect [wire::clear A {0 0 1 1} {A {1.1 0 2 1}} 0.2] 0
+    expect [wire::clear A {0 0 1 1} {A {1.1 0 2 1} A {0.5 0 1.5 1}} 0.2] 1
+    expect [wire::clear A {0 0 1 1} {A {1.1 0 2 1}} 0.2 {{0.5 0.2 1.5 0.8}}] 0
+    expect [wire::clear A {0 0 1 1} {A {1 0 2 1}} 0.2] 1
+}
+
+test wire_gap_between_boxes {
+    expect [wire::gap {0 0 1 1} {1.1 0.5 2 2}] {1 0.5 1.1 1}
+    expect [wire::gap {1.1 0.5 2 2} {0 0 1 1}] {1 0.5 1.1 1}
+    expect [wire::gap {0 0 1 1} {1.1 1.2 2 2}] {1 1 1.1 1.2}
+}

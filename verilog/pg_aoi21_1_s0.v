@@ -31,9 +31,9 @@ module pg_aoi21_1_s0 (
     assign Y = SLEEP ? 1'bx : ~((A1&A2)|B1);
 
     specify
-        if (!SLEEP) (A1 => Y) = (0.161486, 0.105253);
-        if (!SLEEP) (A2 => Y) = (0.177703, 0.104667);
-        if (!SLEEP) (B1 => Y) = (0.158813, 0.0735104);
+        if (!SLEEP) (A1 => Y) = (0.162821, 0.10592);
+        if (!SLEEP) (A2 => Y) = (0.178686, 0.105142);
+        if (!SLEEP) (B1 => Y) = (0.159968, 0.0740156);
     endspecify
 endmodule
 

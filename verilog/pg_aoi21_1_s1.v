@@ -31,10 +31,10 @@ module pg_aoi21_1_s1 (
     assign Y = SLEEP ? 1'bx : ~((A1&A2)|B1);
 
     specify
-        if (!SLEEP) (A1 => Y) = (0.245266, 0.106561);
-        if (!SLEEP) (A2 => Y) = (0.274175, 0.106011);
-        if (!SLEEP) (B1 => Y) = (0.224242, 0.0740487);
-        (SLEEP => Y) = 0.328345;
+        if (!SLEEP) (A1 => Y) = (0.247588, 0.107235);
+        if (!SLEEP) (A2 => Y) = (0.275873, 0.10649);
+        if (!SLEEP) (B1 => Y) = (0.226236, 0.0745502);
+        (SLEEP => Y) = 0.329814;
     endspecify
 endmodule
 

@@ -31,10 +31,10 @@ module pg_aoi21_1_s2 (
     assign Y = SLEEP ? 1'bx : ~((A1&A2)|B1);
 
     specify
-        if (!SLEEP) (A1 => Y) = (0.203175, 0.106027);
-        if (!SLEEP) (A2 => Y) = (0.225533, 0.105463);
-        if (!SLEEP) (B1 => Y) = (0.191393, 0.0738416);
-        (SLEEP => Y) = 0.262489;
+        if (!SLEEP) (A1 => Y) = (0.204988, 0.106699);
+        if (!SLEEP) (A2 => Y) = (0.226864, 0.105941);
+        if (!SLEEP) (B1 => Y) = (0.192956, 0.0743445);
+        (SLEEP => Y) = 0.263637;
     endspecify
 endmodule
 

@@ -31,9 +31,9 @@ module pg_oai21_1_s0 (
     assign Y = SLEEP ? 1'bx : ~((A1|A2)&B1);
 
     specify
-        if (!SLEEP) (A1 => Y) = (0.187351, 0.110964);
-        if (!SLEEP) (A2 => Y) = (0.175828, 0.102204);
-        if (!SLEEP) (B1 => Y) = (0.122936, 0.105001);
+        if (!SLEEP) (A1 => Y) = (0.188261, 0.111506);
+        if (!SLEEP) (A2 => Y) = (0.176752, 0.102766);
+        if (!SLEEP) (B1 => Y) = (0.122942, 0.104952);
     endspecify
 endmodule
 

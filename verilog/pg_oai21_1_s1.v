@@ -31,10 +31,10 @@ module pg_oai21_1_s1 (
     assign Y = SLEEP ? 1'bx : ~((A1|A2)&B1);
 
     specify
-        if (!SLEEP) (A1 => Y) = (0.292668, 0.112255);
-        if (!SLEEP) (A2 => Y) = (0.257811, 0.102906);
-        if (!SLEEP) (B1 => Y) = (0.189239, 0.105812);
-        (SLEEP => Y) = 0.343156;
+        if (!SLEEP) (A1 => Y) = (0.294355, 0.1128);
+        if (!SLEEP) (A2 => Y) = (0.259527, 0.103466);
+        if (!SLEEP) (B1 => Y) = (0.189252, 0.105762);
+        (SLEEP => Y) = 0.344796;
     endspecify
 endmodule
 

@@ -31,10 +31,10 @@ module pg_oai21_1_s2 (
     assign Y = SLEEP ? 1'bx : ~((A1|A2)&B1);
 
     specify
-        if (!SLEEP) (A1 => Y) = (0.239371, 0.111723);
-        if (!SLEEP) (A2 => Y) = (0.216247, 0.10263);
-        if (!SLEEP) (B1 => Y) = (0.154688, 0.10548);
-        (SLEEP => Y) = 0.273948;
+        if (!SLEEP) (A1 => Y) = (0.240656, 0.112267);
+        if (!SLEEP) (A2 => Y) = (0.217552, 0.103192);
+        if (!SLEEP) (B1 => Y) = (0.154697, 0.105431);
+        (SLEEP => Y) = 0.275197;
     endspecify
 endmodule
 

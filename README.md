@@ -14,10 +14,14 @@ The cells sit on their own site, pgdbl (0.46 by 5.44 um), whose rows lie over tw
 
 ```sh
 make          # builds every view (.mag, LEF, Liberty, Verilog) and the routed demo block under build/
-make check    # runs the tests and sign-off, then prints signoff/pending
+make check    # runs the tests, the audits and sign-off, then prints signoff/pending
 ```
 
-`make views` copies the built views over the committed ones in mag/, lef/, lib/ and verilog/. The sign-off compares the two, so commit the copies together with the change that made them.
+`make views` copies the built views over the committed ones in mag/, lef/, lib/ and verilog/, and the audit reports into doc/reports/. The sign-off compares the views, and `make audit` the reports, so commit the copies together with the change that made them.
+
+## Audits
+
+Kit DRC and LVS judge the layouts against the kit's rules. Two audits of our own ask more of them, and `make audit` runs both on every cell. audit/rules.tcl checks each spacing and enclosure against the table of relaxed rules in rules/relaxed.tcl, which stands above the kit's minimum. audit/cuts.tcl finds every node that one contact or via cut joins, and passes it only where audit/single_cuts.tcl gives the reason. Both write their reports to build/audit/, and a run fails when a report differs from the one committed in doc/reports/.
 
 ## Views
 
@@ -75,7 +79,7 @@ The other tools are used where they lie, with the kit under `$PDK_ROOT` (the kit
 
 | tool | used for | version check |
 | --- | --- | --- |
-| Magic | layout, GDS and LEF | `magic -dnull -noconsole --version` |
+| Magic | layout, GDS, LEF and the audits | `magic -dnull -noconsole --version` |
 | netgen | LVS, through signoff | `netgen -batch quit` |
 | ngspice | characterisation, and simulation through signoff and the benches | `ngspice --version` |
 | KLayout | DRC through signoff, the GDS tests and the picture of the block | `klayout -v` |
