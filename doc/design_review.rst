@@ -249,3 +249,21 @@ S2    0.127 ns                 0.265 ns                 2.78 ns
 ====  =======================  =======================  =====================
 
 At the largest load wake-up is 11.1 (S1) and 10.5 (S2) times as long as at the middle load, so the case holds. The plan's hand check, (C(VVDD) + C(Y) + C(load)) x 0.9 VDD / I_on, with I_on the one header's 115 uA, comes out 1.9 to 3.0 times below the simulation, outside the factor of 2 that R7 asks. The logic pull-ups in series with the header cut the current to 80 uA (S1), and the current falls further as Y rises. With the series stack's mean current over the swing of Y in place of I_on, the estimate lands within 1.01 to 1.32 of the simulation at all three loads for both cells. The wake-up bench of step 6 takes that form of the check.
+
+The patch tests/faults/kit_minimum_spacing.patch moves the met1 widening of site B in pg_nand2_1_s1 0.03 um east, so that it stands 0.14 um from the met1 over the VPWR source column, the kit's met1.2, where the relaxed table asks for 0.17 um (m1.2). The sign-off run lists it as a fault that ``make audit`` must catch. We applied it to a clone of commit fcb3005, ran ``make mag``, ``signoff run signoff/vuvia.toml --only drc`` and ``make audit``. Kit DRC passed and the audit failed on that one spacing, marked on both sides of the gap.
+
+.. code-block:: text
+
+   PASS  drc          13 of 13 items passed, 11 s
+   audit/rules.tcl: pg_nand2_1_s1 breaks m1.2 at (0.605, 2.960, 0.635, 3.150) um: Metal1 spacing < 0.17um (met1.2)
+   audit/rules.tcl: pg_nand2_1_s1 breaks m1.2 at (0.775, 2.960, 0.805, 3.150) um: Metal1 spacing < 0.17um (met1.2)
+   audit/rules.tcl: 2 violations of 18 rows on 13 layouts
+
+The patch tests/faults/single_cut.patch draws one of the two bypass mcons of pg_nand2_1_s0 (site B), so VVDD still reaches the VPWR rail. The sign-off run lists it as a fault that ``make audit`` must catch. On a second clone of fcb3005 with the patch, ``make mag``, ``signoff run signoff/vuvia.toml --only lvs`` and ``make audit`` gave this. LVS passed and the cut audit found the one unlisted single cut.
+
+.. code-block:: text
+
+   PASS  lvs          26 of 26 items passed, 5 s
+   audit/rules.tcl: 0 violations of 18 rows on 13 layouts
+   audit/cuts.tcl: pg_nand2_1_s0 has one mcon cut from li1 to met1 at (0.460, 2.625) um, net VPWR, that the list does not name
+   audit/cuts.tcl: 31 single-cut nodes on 13 layouts, 1 not listed, 0 stale rows
