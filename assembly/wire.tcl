@@ -561,11 +561,9 @@ proc wire::metal_shapes {placed plan raised} {
             if {$other eq $net} {
                 continue
             }
-            lassign $other_box u1 v1 u2 v2
-            set dx [expr {max(0.0, max($u1 - $x2, $x1 - $u2))}]
-            set dy [expr {max(0.0, max($v1 - $y2, $y1 - $v2))}]
-            if {hypot($dx, $dy) < $space - 1e-6} {
-                set conflict "met1 of $net and $other stand [format %.3f [expr {hypot($dx, $dy)}]] um apart, under m1.2"
+            set apart [distance $box $other_box]
+            if {$apart < $space - 1e-6} {
+                set conflict "met1 of $net and $other stand [format %.3f $apart] um apart, under m1.2"
             }
         }
     }

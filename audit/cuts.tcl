@@ -353,12 +353,6 @@ proc cuts::abut {a b} {
     return [expr {$x >= 0 && $y >= 0 && ($x > 0 || $y > 0)}]
 }
 
-# Boxes that share a point, a corner too
-proc cuts::touch {a b} {
-    lassign [overlaps $a $b] x y
-    return [expr {$x >= 0 && $y >= 0}]
-}
-
 # Groups of the indices of BOXES that TEST links, directly or in a chain
 proc cuts::groups {boxes test} {
     set count [llength $boxes]
@@ -470,7 +464,7 @@ proc cuts::count {boxes labels joined} {
     set links {}
     foreach {cut lower upper} $joins {
         set cut_boxes [boxes_of $boxes $cut]
-        foreach group [groups $cut_boxes cuts::touch] {
+        foreach group [groups $cut_boxes audit::touch] {
             set members [lmap index $group {lindex $cut_boxes $index}]
             set x1 [tcl::mathfunc::min {*}[lmap box $members {lindex $box 0}]]
             set y1 [tcl::mathfunc::min {*}[lmap box $members {lindex $box 1}]]
@@ -520,7 +514,7 @@ proc cuts::count {boxes labels joined} {
         lassign $label name layer x y
         set point [list $x $y $x $y]
         for {set index 0} {$index < [llength $all]} {incr index} {
-            if {[lindex $layer_of $index] eq $layer && [touch $point [lindex $all $index]]} {
+            if {[lindex $layer_of $index] eq $layer && [audit::touch $point [lindex $all $index]]} {
                 dict lappend names [root parent [dict get $piece_of $index]] $name
                 break
             }
@@ -695,9 +689,6 @@ proc cuts::shapes {folder tech paths} {
 # Pairs of each layout of PATHS and of TWINS, with the tech file derived
 # into FOLDER, as two dictionaries of cell names
 proc cuts::audit {folder paths twins {tech {}}} {
-    if {$tech eq ""} {
-        set tech [tech::kit_path]
-    }
     set lines [tech::read $tech]
     set conductors [conductor_types $lines]
     set shapes [shapes $folder [derive $lines $conductors $folder] [concat $paths $twins]]

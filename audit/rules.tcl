@@ -186,9 +186,6 @@ proc rules::derive {lines rows} {
 # Violations of the layouts at PATHS, each {row cell message box}, with the
 # tech file derived into FOLDER.
 proc rules::audit {folder paths {tech {}}} {
-    if {$tech eq ""} {
-        set tech [tech::kit_path]
-    }
     set lines [tech::read $tech]
     set rows [rows $relaxed::table $rules::map]
     lassign [derive $lines $rows] output checks
@@ -233,7 +230,7 @@ proc rules::areas {violations} {
             set index 0
             foreach other $merged {
                 lassign $other other_row other_cell - other_box
-                if {$other_row eq $row && $other_cell eq $cell && [touch $box $other_box]} {
+                if {$other_row eq $row && $other_cell eq $cell && [audit::touch $box $other_box]} {
                     set box [list \
                         [expr {min([lindex $box 0], [lindex $other_box 0])}] \
                         [expr {min([lindex $box 1], [lindex $other_box 1])}] \
@@ -249,12 +246,6 @@ proc rules::areas {violations} {
         lappend merged [list $row $cell $message [lmap value $box {format %.3f $value}]]
     }
     return [lsort -index 1 [lsort -index 0 $merged]]
-}
-
-proc rules::touch {first second} {
-    lassign $first x1 y1 x2 y2
-    lassign $second u1 v1 u2 v2
-    return [expr {$x1 <= $u2 && $u1 <= $x2 && $y1 <= $v2 && $v1 <= $y2}]
 }
 
 proc rules::report {path rows names violations} {

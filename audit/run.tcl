@@ -23,6 +23,13 @@ namespace eval audit {
     }
 }
 
+# Whether two boxes {x1 y1 x2 y2} share a point, a corner too.
+proc audit::touch {first second} {
+    lassign $first x1 y1 x2 y2
+    lassign $second u1 v1 u2 v2
+    return [expr {$x1 <= $u2 && $u1 <= $x2 && $y1 <= $v2 && $v1 <= $y2}]
+}
+
 # Cell name of the layout at PATH, after reading every line of it.
 proc audit::check_layout {path} {
     variable grammar

@@ -21,7 +21,11 @@ proc tech::kit_path {} {
     return [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.tech]
 }
 
+# Lines of the tech file at PATH, the kit's where PATH is empty.
 proc tech::read {path} {
+    if {$path eq ""} {
+        set path [kit_path]
+    }
     if {![file isfile $path]} {
         error "no tech file $path"
     }
