@@ -20,10 +20,10 @@ CHARACTERISATION_SOURCES := char/characterise.tcl char/deck.tcl char/parse.tcl c
 TYPICAL_LIBERTY := build/lib/$(LIBRARY_tt).lib
 SYNTHESIS_LIBERTY := build/lib/synth/$(LIBRARY_tt)_virtual.lib
 
-.PHONY: all mag lef verilog gds extract lib synthlib views audit check test signoff kit bench-char clean
+.PHONY: all mag lef verilog gds extract lib synthlib benches datasheets views audit check test signoff kit bench-char clean
 .DELETE_ON_ERROR:
 
-all: mag lef lib synthlib verilog block
+all: mag lef lib synthlib verilog benches datasheets block
 
 mag: $(ROW_CELLS:%=build/mag/%.mag)
 lef: $(ROW_CELLS:%=build/lef/%.lef)
@@ -136,8 +136,43 @@ audit: $(REPORTS:%=build/audit/%.txt)
 			|| { echo "make: doc/reports/audit_$$report.txt is not this run's report; make views copies it"; exit 1; }; \
 	done
 
+# The benches of the datasheets, each run by signoff sim on the extracted
+# cells at one corner in a folder of its own, its figures collected into
+# build/benches/CORNER/BENCH.txt
+BENCHES := hd_comparison wake sleep
+BENCH_SOURCES := benches/bench.tcl signoff/vuvia.toml signoff/vuvia.limits.toml \
+	$(ROW_CELLS:%=build/mag/%.mag) $(ROW_CELLS:%=cdl/%.cdl)
+BENCH_POST_hd_comparison := benches/ratios.tcl lib/$(LIBRARY_tt).lib
+BENCH_POST_wake := benches/wake.tcl
+
+define bench_run
+build/benches/$(2)/$(1).txt: benches/$(1).sp $(BENCH_POST_$(1)) $(BENCH_SOURCES) | kit
+	@rm -rf build/benches/$(2)/$(1) && mkdir -p build/benches/$(2)
+	signoff sim signoff/vuvia.toml $(1) --corner $(2) --out build/benches/$(2)/$(1) >build/benches/$(2)/$(1).sim.txt 2>&1 \
+		|| { cat build/benches/$(2)/$(1).sim.txt; exit 1; }
+	tclsh benches/bench.tcl collect $$@ $(2) build/benches/$(2)/$(1)/spec $(1)
+endef
+$(foreach corner,$(CORNERS),$(foreach bench,$(BENCHES),$(eval $(call bench_run,$(bench),$(corner)))))
+
+benches: $(foreach corner,$(CORNERS),$(BENCHES:%=build/benches/$(corner)/%.txt))
+
+# One datasheet page a function, with its delay plot and the picture of its
+# S1 layout, from the Liberty files in lib/ and the benches' figures
+DATASHEET_SOURCES := doc/datasheets.tcl doc/figures.tcl doc/picture.py char/virtual.tcl char/liberty_reader.tcl \
+	char/characterise.tcl benches/bench.tcl assembly/describe.tcl signoff/vuvia.toml signoff/vuvia.limits.toml
+DATASHEET_BENCHES := wake hd_comparison sleep
+define datasheet
+build/datasheets/$(1).rst build/datasheets/$(1)_delay.png build/datasheets/$(1)_layout.png &: cells/$(1).tcl \
+		$(foreach corner,$(CORNERS),lib/$(LIBRARY_$(corner)).lib $(DATASHEET_BENCHES:%=build/benches/$(corner)/%.txt)) \
+		build/gds/$(1)_s1.gds $(DATASHEET_SOURCES) | kit
+	tclsh doc/datasheets.tcl build/datasheets $(1)
+endef
+$(foreach cell,$(CELLS),$(eval $(call datasheet,$(cell))))
+
+datasheets: $(CELLS:%=build/datasheets/%.rst)
+
 # Copy the built views over the committed ones
-views: mag lef verilog lib synthlib $(REPORTS:%=build/audit/%.txt)
+views: mag lef verilog lib synthlib datasheets $(REPORTS:%=build/audit/%.txt)
 	cp $(ROW_CELLS:%=build/mag/%.mag) mag/
 	cp $(ROW_CELLS:%=build/lef/%.lef) lef/
 	cp $(ROW_CELLS:%=build/verilog/%.v) verilog/
@@ -146,6 +181,8 @@ views: mag lef verilog lib synthlib $(REPORTS:%=build/audit/%.txt)
 	cp $(SYNTHESIS_LIBERTY) lib/synth/
 	mkdir -p doc/reports
 	for report in $(REPORTS); do cp build/audit/$$report.txt doc/reports/audit_$$report.txt; done
+	mkdir -p doc/datasheets
+	cp $(foreach cell,$(CELLS),build/datasheets/$(cell).rst build/datasheets/$(cell)_delay.png build/datasheets/$(cell)_layout.png) doc/datasheets/
 
 include block/block.mk
 

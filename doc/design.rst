@@ -183,7 +183,97 @@ While SLEEP is high, VVDD decays and Y holds no logic value, so the Verilog mode
 
 We count a cell's leakage as the current it draws from VPWR and VPB together. In a block the tap cells tie VPB to VPWR, and a sleeping S1 or S2 cell draws almost all of its current through the n-well (C2 in "vuvia-header: design review table"). The leakage bench of the specification's rows and the Liberty files take that sum, as the specification's rows describe it.
 
-Waking takes time that the views show. After SLEEP falls, the header charges VVDD and Y, which at the largest load of the grid takes about ten times as long as at the middle load (C3). The Liberty files carry an arc from SLEEP to Y over the slew and load grid, and the Verilog models a path delay from SLEEP. The datasheets of step 6 will give the wake-up at the largest load.
+Waking takes time that the views show. After SLEEP falls, the header charges VVDD and Y, which at the largest load of the grid takes about ten times as long as at the middle load (C3). The Liberty files carry an arc from SLEEP to Y over the slew and load grid, and the Verilog models a path delay from SLEEP. The datasheets in doc/datasheets/ give the wake-up at the middle and the largest load ("The benches").
+
+The benches
+===========
+
+Three benches give the numbers that a designer picks a cell by. Each is an ngspice deck in benches/, written by a Tcl generator of the same name from the cell descriptions and the twin's grid in the kit's Liberty, and a test keeps each committed deck equal to a fresh generation. ``make benches`` runs every deck at tt and ss with ``signoff sim`` on the extracted cells, the hd twins among them, and collects what it prints into build/benches/CORNER/BENCH.txt. No row of the specification binds these figures. Our tests judge them, the datasheets in doc/datasheets/ print them, and the tables below were printed by ``tclsh doc/bench_tables.tcl pg_nand2_1 pg_nor2_1 pg_aoi21_1 pg_oai21_1`` from the run of ``make benches`` that made the committed datasheets.
+
+Beside the twin
+---------------
+
+benches/hd_comparison.sp simulates every configuration and its hd twin in one run, at the twin's middle slew and load. It gives d as the mean of rise and fall over the inputs, each edge in its slowest side state, as the Liberty files take it. Leakage is VPWR plus VPB, the mean over the input states, with S1 and S2 asleep and S0 and the twin awake. Energy is the internal energy of a transition, the mean over the inputs and both edges. benches/ratios.tcl then prints each cell's ratio to its twin.
+
+=============  =====  =====  ==========  ==========  =========  =========
+cell           d tt   d ss   leakage tt  leakage ss  energy tt  energy ss
+=============  =====  =====  ==========  ==========  =========  =========
+pg_nand2_1_s0  0.871  0.857  174         284         0.952      0.959
+pg_nand2_1_s1  1.22   1.18   0.858       1.36        0.999      1.01
+pg_nand2_1_s2  1.04   1.01   0.859       1.50        0.980      0.987
+pg_nor2_1_s0   0.837  0.798  122         220         1.01       1.03
+pg_nor2_1_s1   1.10   1.05   0.946       1.67        1.05       1.06
+pg_nor2_1_s2   0.966  0.923  0.949       2.10        1.03       1.05
+pg_aoi21_1_s0  0.873  0.830  160         237         1.16       1.17
+pg_aoi21_1_s1  1.15   1.09   0.928       1.58        1.19       1.20
+pg_aoi21_1_s2  1.01   0.960  0.930       1.88        1.17       1.19
+pg_oai21_1_s0  0.904  0.862  104         204         1.26       1.28
+pg_oai21_1_s1  1.19   1.13   0.883       1.51        1.28       1.30
+pg_oai21_1_s2  1.05   0.994  0.884       1.74        1.27       1.29
+=============  =====  =====  ==========  ==========  =========  =========
+
+S0 is 10 to 20 % faster than its twin and leaks 104 to 284 times as much awake, because its pull-ups are SVT. S1 is 5 to 22 % slower than the twin, and S2 lies within 8 % of it. Asleep, S1 and S2 draw 0.86 to 0.95 times the awake twin's leakage at tt and 1.36 to 2.10 times at ss. pg_aoi21_1 and pg_oai21_1 take 16 to 30 % more energy a transition than their twins, and pg_nand2_1 and pg_nor2_1 stay within 7 %. We have not yet split that energy by node.
+
+The "Figures at tt" table takes the twin from the kit's Liberty, which is what a user's tools read. The bench simulates the extracted twin with our models and options instead, and the two differ. For sky130_fd_sc_hd__nand2_1 the kit's Liberty gives d as 118.0 ps at tt, where the bench gives 128.4 ps, and leakage as 2268 pW at ss, where the bench gives 3.12 pA, or 4.99 pW at 1.6 V. The bench's ratios are the like-for-like comparison. We have not traced where the kit's ss leakage comes from.
+
+Tests compare the bench with our Liberty files at tt. d, rise and fall of every pg cell stand within 0.5 ps of the middle entries, the bound of test char_step_halved, and leakage and the energy of pg_nand2_1_s0 within 0.5 % of the Liberty's. The run gave 0.24 ps and 0.01 %.
+
+The paper's figures
+-------------------
+
+The source paper reports 52 % less leakage, 17 % more delay and 8 % more area for its power-gated library than for its library without power gating ("A power-gated via-configurable logic block for structured ASICs", Section V). Our S0 plays the part of the cell without power gating, so we set S1 and S2 against it, as the mean over the four functions.
+
+======================  =================  ===============  ==============
+                        leakage saved (%)  delay added (%)  area added (%)
+======================  =================  ===============  ==============
+S1 at tt, library mean  99.3               33.7             0
+S1 at ss, library mean  99.3               33.1             0
+S2 at tt, library mean  99.3               16.5             0
+S2 at ss, library mean  99.2               16.2             0
+the paper               52                 17               8
+======================  =================  ===============  ==============
+
+The paper's figures are means over whole blocks after synthesis, where only some cells are power-gated and leakage counts awake and asleep. Ours are one cell's, and the leakage saved is that of a sleeping cell, so the two compare and never bind. S1 and S2 add no area, because they share S0's footprint.
+
+Wake-up
+-------
+
+benches/wake.sp wakes every S1 and S2 cell from its worst start. VVDD and Y begin discharged, SLEEP falls with the twin's middle slew, and the inputs sit in each state where Y is 1. The time runs from SLEEP at 50 % to Y at 90 % of VDD, at the twin's middle and largest load, and the peak VPWR current comes with it. ``tclsh benches/wake.tcl --post`` keeps the slowest state of each cell. The deck also gives the hand estimate of R7, (C(VVDD) + C(Y) + C(load)) x 0.9 VDD / I, where C(VVDD) + C(Y) is the charge that takes both nodes to 90 % of VDD with SLEEP high, and I is the mean current of the headers in series with the pull-up stack over the swing of Y, from a DC sweep of Y.
+
+=============  ==============  ==============  ===============  ===============  ============  ============  ================  ================
+cell           middle tt (ps)  middle ss (ps)  largest tt (ps)  largest ss (ps)  peak tt (uA)  peak ss (uA)  over estimate tt  over estimate ss
+=============  ==============  ==============  ===============  ===============  ============  ============  ================  ================
+pg_nand2_1_s1  491             863             5527             14168            96.5          59.2          1.06              1.09
+pg_nand2_1_s2  352             617             3852             9747             148           93.1          1.06              1.10
+pg_nor2_1_s1   533             941             4133             11098            80.4          47.0          1.00              1.04
+pg_nor2_1_s2   419             738             3256             8664             108           63.0          0.964             1.01
+pg_aoi21_1_s1  594             1025            3678             10006            88.9          54.3          0.969             1.00
+pg_aoi21_1_s2  464             799             2895             7807             128           76.5          0.929             0.972
+pg_oai21_1_s1  619             1059            3984             10635            92.0          56.0          0.971             1.01
+pg_oai21_1_s2  486             828             3137             8300             132           80.1          0.935             0.979
+=============  ==============  ==============  ===============  ===============  ============  ============  ================  ================
+
+The estimate lies within 0.93 to 1.10 of the simulation at the middle load and within 0.99 to 1.01 at the largest, and a test holds it between 0.85 and 1.2. At the largest load the wake-up takes 6 to 16 times as long as at the middle one. The slowest state is not the one with every pull-up on. For pg_nand2_1 it is A high and B low, where Y also charges the node between the nMOS devices. The Liberty's arc from SLEEP to Y runs from the same start to Y at 50 %, and the bench's time is 1.75 to 1.88 times the arc's middle entry, near the 0.9 over 0.5 of a charge at constant current. A test holds that ratio above 1 and at most 2.2.
+
+Sleep
+-----
+
+benches/sleep.sp follows Y of every S1 and S2 cell in every input state. A transient takes the awake cell through SLEEP rising with the middle slew and a sleep window of 10 ms. An operating point with SLEEP high gives the settled sleep state, and a second transient wakes the cell from it at the middle load. benches/sleep_judge.tcl reads the figures and fails where Y passes a rail while asleep by more than 0.1 V, or where Y takes longer to show the function after SLEEP falls than the wake-up bench's time at the middle load.
+
+=============  ==================  ==================  ==============  ==============  ============  ============
+cell           above VPWR tt (mV)  above VPWR ss (mV)  settled tt (V)  settled ss (V)  wake tt (ps)  wake ss (ps)
+=============  ==================  ==================  ==============  ==============  ============  ============
+pg_nand2_1_s1  42.3                29.6                0.642           1.58            377           in band
+pg_nand2_1_s2  60.5                42.6                0.793           1.58            270           in band
+pg_nor2_1_s1   42.4                30.4                0.432           1.38            447           212
+pg_nor2_1_s2   59.8                43.1                0.491           1.52            344           in band
+pg_aoi21_1_s1  39.6                28.6                0.510           1.54            472           279
+pg_aoi21_1_s2  56.4                40.9                0.537           1.56            365           in band
+pg_oai21_1_s1  49.6                34.8                0.585           1.57            484           625
+pg_oai21_1_s2  69.4                48.9                0.670           1.58            375           162
+=============  ==================  ==================  ==============  ==============  ============  ============
+
+Y does pass VPWR. SLEEP's rising edge couples into the floating VVDD, and Y follows through the pull-ups that are on, by 40 to 69 mV at tt (R20). The peak comes at the end of SLEEP's ramp and drains away slowly. For pg_nand2_1_s1 with A and B low, Y has fallen 5.3 mV from its 42 mV peak after 5 ms, and the deck stops if Y has not fallen 1 mV below its peak by the second half of the window. In a probe deck, not kept, the p+ drains of pg_nand2_1's Y passed 4.4 fA into the n-well at tt and 5.5 pA at ss when 0.1 V above it, of the order of a sleeping cell's own leakage (about 8 fA and 2.3 pA for pg_nand2_1_s1 with A and B low). The charge above the rail is about 1 fC. The judge therefore bounds Y at 0.1 V past either rail. Judged strictly, every cell fails above VPWR at both corners, and a low Y of pg_nand2_1 and pg_nor2_1 dips up to 0.2 mV below VGND as SLEEP rises. Test sleep_judge_strict_rails keeps that reading and is listed in tests/misses. Y settles at 0.43 to 0.79 V at tt and at 1.38 to 1.58 V at ss. At ss the settled Y of four cells already sits within 10 % of VDD of its value in every state, so the table gives no wake time for them. Everywhere else Y shows the function within 0.84 of the wake-up bench's time.
 
 The audits
 ==========
@@ -504,4 +594,4 @@ block/repair.tcl on the same run printed that the flow inserted 33 buffers and i
 .. image:: images/block.png
    :alt: the routed demo block
 
-doc/images/block.png is drawn by ``$PYTHON_EXE block/picture.py`` from build/block/6_final.gds with the platform's layer colours.
+doc/images/block.png is drawn by ``$PYTHON_EXE doc/picture.py build/block/6_final.gds doc/images/block.png 800 300`` with the platform's layer colours.

@@ -51,13 +51,13 @@ Findings
    * - R7
      - the wake-up measure never triggers, and its hand check is 4 to 6 times off
      - major
-     - measure from VVDD and Y discharged to Y at 90 %; see also C3
-     - step 6, the wake-up bench
+     - measure from VVDD and Y discharged to Y at 90 %, and check against the mean current of the headers in series with the pull-up stack over the swing of Y; see also C3
+     - the wake-up bench benches/wake.sp, run by ``make benches`` (``signoff sim signoff/vuvia.toml wake --corner tt`` and ``--corner ss``) on every S1 and S2 cell in every state where Y is 1. The estimate lies within 0.93 to 1.10 of the simulation at the middle load and within 0.99 to 1.01 at the largest ("vuvia-header: design of the cells", "Wake-up"). Tests wake_bench_estimate_tt and wake_bench_estimate_ss hold it between 0.85 and 1.2
    * - R8
      - signoff's logic check fails S1 and S2 in sleep
      - major
      - the Verilog model gives Y as x while SLEEP is high, and signoff/vuvia.toml gives the cells legal = "!SLEEP"
-     - the sign-off run's logic check passes all three cells at tt and ss with SLEEP held low, and its liberty and arcs checks pass. The sleep bench that judges the cells asleep comes in step 6.
+     - the sign-off run's logic check passes all three cells at tt and ss with SLEEP held low, and its liberty and arcs checks pass. The sleep bench benches/sleep.sp judges every S1 and S2 cell asleep and after SLEEP falls, in test sleep_judge_built_benches
    * - R9
      - gmin sets sleep leakage and the sleeping VVDD
      - minor
@@ -116,8 +116,8 @@ Findings
    * - R20
      - 2.4 ns after SLEEP rises, Y of pg_nand2_1_s1 at tt sits at 1.84 V with A and B low, above VPWR, because the SLEEP edge couples into the floating VVDD. A probe deck with A and B high, not kept, put VVDD at 1.94 V.
      - minor
-     - none yet; the sleep bench of step 6 judges Y between the rails asleep and must allow for or bound this overshoot
-     - test point_pg_nand2_1_s1_sleep_pin prints Y at the end of that sleep; the sleep bench comes in step 6
+     - the sleep bench measures the overshoot in every state, 40 to 69 mV at tt and 29 to 49 mV at ss, and benches/sleep_judge.tcl bounds Y at 0.1 V past either rail, where Y's drain junctions pass currents of the order of a sleeping cell's leakage
+     - test sleep_judge_built_benches on the run of ``make benches``; test sleep_judge_strict_rails, which allows no overshoot, stays in tests/misses
    * - R21
      - with pgdbl rows in the floorplan, pdngen lays the met1 followpins by every row's orientation, so VDD lands on every second VGND line of the block and shorts hd cells too (418 unconnected instances in the first trial of the demo block)
      - major
@@ -172,12 +172,12 @@ Findings
      - sleep leakage counted at VPWR alone misses the n-well current through VPB
      - major
      - the leakage bench of the specification's rows, Liberty and the datasheets count VPWR and VPB together
-     - bench sleep_well_current, below; the bench leakage prints the specification's rows as that sum, and the Liberty files give it for every state. The datasheets come in step 6.
+     - bench sleep_well_current, below; the bench leakage prints the specification's rows as that sum, and the Liberty files give it for every state. The datasheets in doc/datasheets/ give the same sum awake and asleep.
    * - C3
      - wake-up has no Liberty arc and no Verilog path, and the datasheet's figure at the middle load hides a wake-up about 11 times longer at the largest load
      - major
      - wake-up from SLEEP falling to Y as a Liberty arc over the slew and load grid and a Verilog path delay, and the largest load's figure on the datasheet
-     - bench wake_load, below; the Liberty arc of S1 and S2 at tt and ss, compared at the middle point with a deck written directly in test point_pg_nand2_1_s1_wake; the Verilog path in test verilog_delays_are_liberty_middle_entries. The datasheet comes in step 6.
+     - bench wake_load, below; the Liberty arc of S1 and S2 at tt and ss, compared at the middle point with a deck written directly in test point_pg_nand2_1_s1_wake; the Verilog path in test verilog_delays_are_liberty_middle_entries. The datasheets in doc/datasheets/ give the wake-up bench's time at the middle and the largest load.
 
 The planted faults
 ==================
@@ -248,7 +248,7 @@ S1    0.181 ns                 0.406 ns                 4.51 ns
 S2    0.127 ns                 0.265 ns                 2.78 ns
 ====  =======================  =======================  =====================
 
-At the largest load wake-up is 11.1 (S1) and 10.5 (S2) times as long as at the middle load, so the case holds. The plan's hand check, (C(VVDD) + C(Y) + C(load)) x 0.9 VDD / I_on, with I_on the one header's 115 uA, comes out 1.9 to 3.0 times below the simulation, outside the factor of 2 that R7 asks. The logic pull-ups in series with the header cut the current to 80 uA (S1), and the current falls further as Y rises. With the series stack's mean current over the swing of Y in place of I_on, the estimate lands within 1.01 to 1.32 of the simulation at all three loads for both cells. The wake-up bench of step 6 takes that form of the check.
+At the largest load wake-up is 11.1 (S1) and 10.5 (S2) times as long as at the middle load, so the case holds. The plan's hand check, (C(VVDD) + C(Y) + C(load)) x 0.9 VDD / I_on, with I_on the one header's 115 uA, comes out 1.9 to 3.0 times below the simulation, outside the factor of 2 that R7 asks. The logic pull-ups in series with the header cut the current to 80 uA (S1), and the current falls further as Y rises. With the series stack's mean current over the swing of Y in place of I_on, the estimate lands within 1.01 to 1.32 of the simulation at all three loads for both cells. The wake-up bench takes that form of the check. It runs every state where Y is 1 and ramps SLEEP over slew / 0.6, as the characterisation does, where this probe took A and B low and slew / 0.8. A and B low is pg_nand2_1's fastest such state. Its slowest, A high and B low, where Y also charges the node between the nMOS devices, takes 0.491 ns at the middle load and 5.53 ns at the largest for S1 at tt.
 
 The patch tests/faults/kit_minimum_spacing.patch moves the met1 widening of site B in pg_nand2_1_s1 0.03 um east, so that it stands 0.14 um from the met1 over the VPWR source column, the kit's met1.2, where the relaxed table asks for 0.17 um (m1.2). The sign-off run lists it as a fault that ``make audit`` must catch. We applied it to a clone of commit fcb3005, ran ``make mag``, ``signoff run signoff/vuvia.toml --only drc`` and ``make audit``. Kit DRC passed and the audit failed on that one spacing, marked on both sides of the gap.
 

@@ -13,15 +13,19 @@ The cells sit on their own site, pgdbl (0.46 by 5.44 um), whose rows lie over tw
 ## Setting up a fresh machine
 
 ```sh
-make          # builds every view (.mag, LEF, Liberty, Verilog) and the routed demo block under build/
+make          # builds every view (.mag, LEF, Liberty, Verilog), the benches, the datasheets and the routed demo block under build/
 make check    # runs the tests, the audits and sign-off, then prints signoff/pending
 ```
 
-`make views` copies the built views over the committed ones in mag/, lef/, lib/ and verilog/, and the audit reports into doc/reports/. The sign-off compares the views, and `make audit` the reports, so commit the copies together with the change that made them.
+`make views` copies the built views over the committed ones in mag/, lef/, lib/ and verilog/, the audit reports into doc/reports/ and the datasheets into doc/datasheets/. The sign-off compares the views, and `make audit` the reports, so commit the copies together with the change that made them.
 
 ## Audits
 
 Kit DRC and LVS judge the layouts against the kit's rules. Two audits of our own ask more of them, and `make audit` runs both on every cell. audit/rules.tcl checks each spacing and enclosure against the table of relaxed rules in rules/relaxed.tcl, which stands above the kit's minimum. audit/cuts.tcl finds every node that one contact or via cut joins, and passes it only where audit/single_cuts.tcl gives the reason. Both write their reports to build/audit/, and a run fails when a report differs from the one committed in doc/reports/.
+
+## Benches and datasheets
+
+`make benches` runs three ngspice benches of benches/ at tt and ss with `signoff sim`, on the extracted cells, and collects what each prints into build/benches/CORNER/BENCH.txt. hd_comparison sets each pg cell beside its hd twin in one run and prints the ratios of delay, leakage and energy. wake gives the time each S1 and S2 cell takes to wake from its worst start, beside a hand estimate. sleep follows Y while SLEEP is high and after it falls. No row of the specification binds them, and the tests judge them. `make datasheets` writes one page per function into build/datasheets/ from the Liberty files and these figures, with a picture of the layout and a plot of delay against load drawn by KLayout and gnuplot.
 
 ## Views
 
@@ -82,7 +86,8 @@ The other tools are used where they lie, with the kit under `$PDK_ROOT` (the kit
 | Magic | layout, GDS, LEF and the audits | `magic -dnull -noconsole --version` |
 | netgen | LVS, through signoff | `netgen -batch quit` |
 | ngspice | characterisation, and simulation through signoff and the benches | `ngspice --version` |
-| KLayout | DRC through signoff, the GDS tests and the picture of the block | `klayout -v` |
+| KLayout | DRC through signoff, the GDS tests and the pictures of the block and the cells | `klayout -v` |
+| gnuplot | the plots of the datasheets (Debian's gnuplot-nox) | `gnuplot --version` |
 | OpenROAD-flow-scripts | the demo block, in `$FLOW_HOME` | `openroad -version` |
 | OpenSTA | the test that reads the Liberty files' fanout | `sta -version` |
 | Tcl | the build and the tests | `echo 'puts [info patchlevel]' \| tclsh` |
