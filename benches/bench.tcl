@@ -11,6 +11,9 @@ source [file join $root assembly label.tcl]
 
 namespace eval bench {
     variable generator benches/bench.tcl
+    # A deck tells its corners apart by the supply it reads back from a
+    # source, which names a corner this close to the corner's vdd.
+    variable supply_match 1e-6
 }
 
 # A dict of the figures in the log at PATH.
@@ -179,10 +182,10 @@ proc bench::connections {inputs levels nets} {
 
 # The corners of the limits file, each a dict of name, vdd and grids, the
 # slews and loads (ns and pF) of each function's twin in TWINS (a dict of
-# function and twin) in the kit's Liberty of that corner. A deck tells
-# its corners apart by their supply alone, within MATCH.
-proc bench::corners {twins match} {
+# function and twin) in the kit's Liberty of that corner.
+proc bench::corners {twins} {
     global root
+    variable supply_match
     set configuration [toml::read [file join $root signoff vuvia.toml]]
     set limits [toml::read [file join $root [dict get $configuration {} include]]]
     set corners {}
@@ -191,7 +194,7 @@ proc bench::corners {twins match} {
         set name [dict get $corner name]
         set vdd [dict get $corner vdd]
         foreach other $corners {
-            if {abs([dict get $other vdd] - $vdd) < $match} {
+            if {abs([dict get $other vdd] - $vdd) < $supply_match} {
                 error "the corners [dict get $other name] and $name share the supply $vdd V, which the deck tells them apart by"
             }
         }
@@ -234,28 +237,30 @@ proc bench::parameters {corners} {
     return [lmap {name value} [dict get [lindex $corners 0] values] {string cat ".param $name = $value"}]
 }
 
-# The .control lines that set the VALUES of the corner whose vdd lies
-# within MATCH of the supply, the dc value of the source SOURCE, and end
-# the run with BENCH's message where no corner's does. With LABELLED, a
-# comment names the corner in its branch.
-proc bench::corner_branches {corners source match bench {labelled 0}} {
+# The .control lines that set the values of the corner whose supply is
+# the dc value of the source SOURCE, and end the run with BENCH's message
+# where no corner's is. COMMAND sets each value: alterparam for the
+# netlist's parameters, which the reset after it brings in, or let for
+# vectors of .control.
+proc bench::corner_branches {corners source bench {command alterparam}} {
+    variable supply_match
     set lines [list "let supply = @$source\[dc\]" "let known = 0"]
     foreach corner $corners {
-        lappend lines "if abs(supply - [dict get $corner vdd]) < $match"
-        if {$labelled} {
-            lappend lines "  * [dict get $corner name]"
-        }
-        lappend lines "  let known = 1"
+        lappend lines "if abs(supply - [dict get $corner vdd]) < $supply_match" \
+            "  * [dict get $corner name]" \
+            "  let known = 1"
         dict for {name value} [dict get $corner values] {
-            lappend lines "  alterparam $name = $value"
+            lappend lines "  $command $name = $value"
         }
         lappend lines "end"
     }
     lappend lines "if known = 0" \
         "  echo \"$bench: the deck has no corner at a supply of \$&supply V\"" \
         "  quit 1" \
-        "end" \
-        "reset"
+        "end"
+    if {$command eq "alterparam"} {
+        lappend lines "reset"
+    }
     return $lines
 }
 

@@ -10,8 +10,6 @@ namespace eval hd_comparison {
     # The twins' ports, from the kit's netlist of its cells.
     variable kit_netlist libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
     variable twin_ports {VGND VNB VPB VPWR Y}
-    # A supply names its corner if it lies this close to the corner's vdd.
-    variable supply_match 1e-6
 }
 
 # The port order of TWIN in the kit's netlist, which must hold the inputs
@@ -112,52 +110,30 @@ proc hd_comparison::instances {function} {
     return $lines
 }
 
-# Corners of the limits file, each {name vdd slew loads}, with the middle
-# slew and the middle load of each function's twin.
+# The corners of the limits file, each with the values that the deck
+# takes at that corner: the rail-to-rail time of the ramp at the twins'
+# middle slew, each twin's middle load, and the least and greatest of
+# those loads, which set the time step and the settling window.
 proc hd_comparison::corners {functions} {
-    variable supply_match
     set twins [dict create]
     foreach function $functions {
         dict set twins [dict get $function name] [dict get $function twin]
     }
-    set corners {}
-    foreach corner [bench::corners $twins $supply_match] {
-        set loads [dict create]
+    return [lmap corner [bench::grid_values [bench::corners $twins] {load_FUNCTION {load 3}} %.7g] {
         set slew ""
         dict for {name grid} [dict get $corner grids] {
-            lassign $grid slews grid_loads
-            if {$slew ne "" && [lindex $slews 3] != $slew} {
-                error "the twins' middle slews differ at [dict get $corner name]: $slew and [lindex $slews 3] ns"
+            set middle [lindex $grid 0 3]
+            if {$slew ne "" && $middle != $slew} {
+                error "the twins' middle slews differ at [dict get $corner name]: $slew and $middle ns"
             }
-            set slew [lindex $slews 3]
-            dict set loads $name [lindex $grid_loads 3]
+            set slew $middle
         }
-        lappend corners [dict create name [dict get $corner name] vdd [dict get $corner vdd] \
-            slew $slew loads $loads]
-    }
-    return $corners
-}
-
-# The grid values of each corner, chosen by the supply; a supply of no
-# corner ends the run.
-proc hd_comparison::grid {corners indent} {
-    variable supply_match
-    if {![llength $corners]} {
-        return [list "${indent}echo \"hd_comparison: no corner has the supply \$&supply V\"" "${indent}quit 1"]
-    }
-    set corner [lindex $corners 0]
-    set loads [dict values [dict get $corner loads]]
-    set lines [list "${indent}if abs(supply - [dict get $corner vdd]) < $supply_match" \
-        "$indent  * [dict get $corner name]" \
-        "$indent  let slew = [format %.7ge-9 [dict get $corner slew]]"]
-    dict for {name load} [dict get $corner loads] {
-        lappend lines "$indent  let load_$name = [format %.7ge-12 $load]"
-    }
-    lappend lines \
-        "$indent  let least_load = [format %.7ge-12 [tcl::mathfunc::min {*}$loads]]" \
-        "$indent  let greatest_load = [format %.7ge-12 [tcl::mathfunc::max {*}$loads]]" \
-        "${indent}else" {*}[grid [lrange $corners 1 end] "$indent  "] "${indent}end"
-    return $lines
+        set loads [dict values [dict get $corner values]]
+        dict set corner values ramp [format %.7g [expr {$slew * 1e-9 / 0.6}]]
+        dict set corner values least_load [tcl::mathfunc::min {*}$loads]
+        dict set corner values greatest_load [tcl::mathfunc::max {*}$loads]
+        set corner
+    }]
 }
 
 # Each state's VPWR plus VPB current of each of CELLS, kept as KIND_TAG in
@@ -291,13 +267,12 @@ proc hd_comparison::deck {descriptions} {
     lappend lines ".control" \
         "* The twins' middle slew and loads, from the kit's Liberty of each" \
         "* corner of the limits file, which the supply tells apart." \
-        "let supply = @vhigh\[dc\]" {*}[grid $corners ""]
+        {*}[bench::corner_branches $corners vhigh hd_comparison let]
 
     # Edge times
     lappend lines "" \
         "* The edge times of char/deck.tcl at the largest of the loads, and its" \
         "* step at the least." \
-        "let ramp = slew / 0.6" \
         "let step = $deck::step_share * (ramp + $deck::step_resistance * least_load)" \
         "let settle = $deck::settle_base + 2 * ramp + $deck::settle_resistance * greatest_load" \
         "let t0 = $deck::start" \

@@ -32,8 +32,6 @@ namespace eval sleep {
     variable wake_window 5e-9
     # Y shows the function within this share of VDD of its value.
     variable band 0.1
-    # A supply names its corner if it lies this close to the corner's vdd.
-    variable supply_match 1e-6
 }
 
 proc sleep::number {value} {
@@ -57,10 +55,9 @@ proc sleep::states {logic inputs} {
 proc sleep::corners {functions} {
     variable slew
     variable load
-    variable supply_match
     set twins [dict map {name entry} $functions {dict get $entry twin}]
     set points [dict create ramp_FUNCTION [list ramp $slew] load_FUNCTION [list load $load]]
-    return [bench::grid_values [bench::corners $twins $supply_match] $points %.7g]
+    return [bench::grid_values [bench::corners $twins] $points %.7g]
 }
 
 # Nets of one instance in the cells' port order.
@@ -255,8 +252,7 @@ proc sleep::analysis {kind functions} {
 # and the band as vectors.
 proc sleep::preamble {corners} {
     variable band
-    variable supply_match
-    return [list ".control" {*}[bench::corner_branches $corners vpwr $supply_match sleep 1] \
+    return [list ".control" {*}[bench::corner_branches $corners vpwr sleep] \
         "let half = 0.5 * supply" "let band = [number $band] * supply"]
 }
 

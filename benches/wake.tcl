@@ -12,8 +12,6 @@ namespace eval wake {
     # Grid indices of the twin's loads and slew
     variable loads {middle 3 largest 6}
     variable slew 3
-    # A supply names its corner if it lies this close to the corner's vdd.
-    variable supply_match 1e-3
     # SLEEP starts to fall here, after the operating point that the .ic holds.
     variable start 0.1e-9
     # The transient's length and largest step. Y of pg_nand2_1_s1 at ss and its
@@ -47,12 +45,11 @@ proc wake::states {function inputs} {
 proc wake::corners {twins} {
     variable loads
     variable slew
-    variable supply_match
     set points [dict create ramp_FUNCTION [list ramp $slew]]
     dict for {load index} $loads {
         dict set points load_FUNCTION_$load [list load $index]
     }
-    return [bench::grid_values [bench::corners $twins $supply_match] $points %.6g]
+    return [bench::grid_values [bench::corners $twins] $points %.6g]
 }
 
 proc wake::number {value} {
@@ -148,7 +145,6 @@ proc wake::deck {descriptions} {
     variable step
     variable stop
     variable sweep_steps
-    variable supply_match
     set functions [dict map {name entry} [bench::functions $descriptions] {
         dict set entry states [states [dict get $entry function] [dict get $entry inputs]]
     }]
@@ -174,7 +170,7 @@ proc wake::deck {descriptions} {
     }
 
     # Figures
-    lappend lines "" ".control" {*}[bench::corner_branches $corners vrail $supply_match wake] \
+    lappend lines "" ".control" {*}[bench::corner_branches $corners vrail wake] \
         "let half = 0.5 * supply" \
         "let ninety = 0.9 * supply" \
         "" "* Currents of the stacks over the swing of Y" \

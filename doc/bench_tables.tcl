@@ -9,9 +9,6 @@ source [file join $root doc figures.tcl]
 namespace eval bench_tables {
     variable corners {tt ss}
     variable benches {hd_comparison wake sleep}
-    # Section V of the source paper, a power-gated library against its
-    # non-power-gated one, each a mean over the synthesised blocks
-    variable paper {leakage_saved 52 delay_added 17 area_added 8}
 }
 
 proc bench_tables::figures {folder} {
@@ -33,37 +30,6 @@ proc bench_tables::value {figures corner bench name {unit 1}} {
         return 0
     }
     return [figures::plain [expr {$value / $unit}]]
-}
-
-# An RST simple table of ROWS, the first of them the header.
-proc bench_tables::table {rows} {
-    set widths {}
-    foreach row $rows {
-        set column 0
-        foreach cell $row {
-            set width [string length $cell]
-            if {$column >= [llength $widths]} {
-                lappend widths $width
-            } elseif {$width > [lindex $widths $column]} {
-                lset widths $column $width
-            }
-            incr column
-        }
-    }
-    set rule [join [lmap width $widths {string repeat = $width}] "  "]
-    set lines [list $rule]
-    foreach row $rows {
-        set cells {}
-        foreach cell $row width $widths {
-            lappend cells [format %-${width}s $cell]
-        }
-        lappend lines [string trimright [join $cells "  "]]
-        if {[llength $lines] == 2} {
-            lappend lines $rule
-        }
-    }
-    lappend lines $rule
-    return [join $lines \n]
 }
 
 # One row a cell of CONFIGURATIONS, one column a figure of COLUMNS at each
@@ -94,7 +60,7 @@ proc bench_tables::cells {figures functions configurations columns} {
             lappend rows $row
         }
     }
-    return [table $rows]
+    return [join [figures::simple_table $rows] \n]
 }
 
 proc bench_tables::twins {figures functions} {
@@ -107,7 +73,7 @@ proc bench_tables::twins {figures functions} {
 
 proc bench_tables::paper {figures} {
     variable corners
-    variable paper
+    set paper $figures::paper
     set names {leakage_saved delay_added area_added}
     set rows [list [list "" {*}[lmap name $names {format "%s (%%)" [string map {_ " "} $name]}]]]
     foreach configuration {s1 s2} {
@@ -120,7 +86,7 @@ proc bench_tables::paper {figures} {
         }
     }
     lappend rows [list "the paper" {*}[lmap name $names {dict get $paper $name}]]
-    return [table $rows]
+    return [join [figures::simple_table $rows] \n]
 }
 
 proc bench_tables::wake {figures functions} {

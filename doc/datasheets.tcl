@@ -21,10 +21,6 @@ namespace eval datasheets {
     variable bench_cache {}
     variable configurations {s0 s1 s2}
     variable switched {s1 s2}
-    # S1 and S2 over S0 against the power-gated library over the library
-    # without power gating, the paper's means over its blocks ("A power-gated
-    # via-configurable logic block for structured ASICs", Section V)
-    variable paper {leakage_saved 52 delay_added 17 area_added 8}
 }
 
 proc datasheets::shown {path} {
@@ -353,23 +349,6 @@ proc datasheets::list_table {title rows} {
     return $lines
 }
 
-proc datasheets::simple_table {rows} {
-    set widths [lmap value [lindex $rows 0] {expr {0}}]
-    foreach row $rows {
-        set widths [lmap value $row width $widths {expr {max($width, [string length $value])}}]
-    }
-    set rule [join [lmap width $widths {string repeat = $width}] "  "]
-    set lines [list $rule]
-    foreach row $rows {
-        lappend lines [string trimright [join [lmap value $row width $widths {format %-${width}s $value}] "  "]]
-        if {[llength $lines] == 2} {
-            lappend lines $rule
-        }
-    }
-    lappend lines $rule
-    return $lines
-}
-
 proc datasheets::heading {text mark} {
     set rule [string repeat $mark [string length $text]]
     if {$mark eq "="} {
@@ -475,7 +454,7 @@ proc datasheets::twin_section {sheet} {
 
 proc datasheets::paper_section {sheet} {
     variable switched
-    variable paper
+    set paper $figures::paper
     set corners [dict keys [dict get $sheet corners]]
     set header [list figure]
     foreach corner $corners {
@@ -611,7 +590,7 @@ proc datasheets::page {sheet} {
         Its logic has the devices of its hd twin, $twin, with SVT pull-ups where the twin's are hvt,\
         and two hvt headers in a second row switch the pull-ups' supply VVDD." ""
     lappend lines {*}[heading Pins -] ""
-    lappend lines {*}[simple_table [list \
+    lappend lines {*}[figures::simple_table [list \
         {pin direction meaning} \
         [list [join $inputs {, }] input "logic inputs"] \
         {SLEEP input "puts S1 and S2 to sleep while high, and S0 ignores it"} \
@@ -623,7 +602,7 @@ proc datasheets::page {sheet} {
     lappend lines "" "While SLEEP is high, the Verilog model gives Y as x in every configuration, S0 included,\
         so that swapping one configuration for another never changes a simulation." ""
     lappend lines {*}[heading Configurations -] ""
-    lappend lines {*}[simple_table [list \
+    lappend lines {*}[figures::simple_table [list \
         {configuration VVDD "while SLEEP is high"} \
         {S0 "tied to VPWR, both headers unused" "awake, Y keeps the function"} \
         {S1 "switched through one header" "asleep, Y undefined"} \

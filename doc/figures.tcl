@@ -7,7 +7,12 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root char virtual.tcl]
 source [file join $root assembly describe.tcl]
 
-namespace eval figures {}
+namespace eval figures {
+    # S1 and S2 over S0 against the power-gated library over the library
+    # without power gating, the paper's means over its blocks ("A power-gated
+    # via-configurable logic block for structured ASICs", Section V)
+    variable paper {leakage_saved 52 delay_added 17 area_added 8}
+}
 
 # Middle-point figures of one cell group: d, rise and fall (mean over the
 # inputs), input capacitance per input, and SLEEP's where it has one.
@@ -57,6 +62,24 @@ proc figures::plain {value} {
     }
     set digits [expr {max(0, 2 - int(floor(log10(abs($value)))))}]
     return [format %.${digits}f $value]
+}
+
+# The lines of an RST simple table of ROWS, the first of them the header.
+proc figures::simple_table {rows} {
+    set widths [lmap value [lindex $rows 0] {expr {0}}]
+    foreach row $rows {
+        set widths [lmap value $row width $widths {expr {max($width, [string length $value])}}]
+    }
+    set rule [join [lmap width $widths {string repeat = $width}] "  "]
+    set lines [list $rule]
+    foreach row $rows {
+        lappend lines [string trimright [join [lmap value $row width $widths {format %-${width}s $value}] "  "]]
+        if {[llength $lines] == 2} {
+            lappend lines $rule
+        }
+    }
+    lappend lines $rule
+    return $lines
 }
 
 proc figures::row {name cell inputs} {

@@ -172,7 +172,7 @@ test hd_comparison_deck_refuses_unsettled_output {
 test hd_comparison_deck_refuses_unknown_supply {
     lassign [hd_comparison_test::stub_run supply {RESISTANCE 10e3 WEIGHT 0 SUPPLY 1.800002}] status output
     expect $status 1
-    if {![string match "*hd_comparison: no corner has the supply 1.8* V*" $output]} {
+    if {![string match "*hd_comparison: the deck has no corner at a supply of 1.8* V*" $output]} {
         error "ngspice said '[lrange [split $output \n] end-4 end]'"
     }
 }
