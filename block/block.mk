@@ -7,7 +7,8 @@ BLOCK_RESULTS := $(BLOCK_FLOW)/results/sky130hd/vuvia_demo/base
 # The nets of block/demo.v that the resizer must buffer
 BLOCK_FORCING_NETS := broadcast spread
 BLOCK_SOURCES := block/demo.v block/config.mk block/constraint.sdc block/keep.tcl block/pdn_before.tcl block/pdn_after.tcl \
-	block/check.tcl block/rows.tcl block/cells.tcl block/isolation.tcl block/repair.tcl block/netlist.tcl signoff/vuvia.toml \
+	block/dont_use.tcl block/antenna.tcl block/pins.tcl block/check.tcl block/rows.tcl block/cells.tcl block/isolation.tcl \
+	block/repair.tcl block/netlist.tcl signoff/vuvia.toml \
 	lef/vuvia_site.lef $(BLOCK_CELLS:%=build/lef/%.lef) $(BLOCK_CELLS:%=build/gds/%.gds) $(TYPICAL_LIBERTY)
 # ORFS's own Makefile is not safe under -j, so the flow runs its stages one
 # after another, each on NUM_CORES threads.
@@ -32,6 +33,6 @@ build/block/6_final.odb build/block/6_final.gds &: $(BLOCK_SOURCES)
 	@grep '^rows:' $(BLOCK_FLOW)/rows.log
 	tclsh block/cells.tcl signoff/vuvia.toml block/demo.v
 	tclsh block/cells.tcl signoff/vuvia.toml $(BLOCK_RESULTS)/6_final.v
-	tclsh block/isolation.tcl $(BLOCK_RESULTS)/6_final.v
 	tclsh block/repair.tcl block/demo.v $(BLOCK_RESULTS)/6_final.v $(BLOCK_FORCING_NETS)
+	tclsh block/isolation.tcl $(BLOCK_RESULTS)/6_final.v
 	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds build/block/

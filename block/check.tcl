@@ -6,6 +6,7 @@
 namespace eval check {
     variable faults {}
 }
+source [file join [file dirname [file normalize [info script]]] netlist.tcl]
 
 proc check::fault {message} {
     variable faults
@@ -24,15 +25,30 @@ proc check::signal_nets {inst} {
     return $nets
 }
 
+# The terminals of NET but its antenna diodes, which read nothing (G2)
 proc check::terminals {net} {
     set terminals {}
     foreach iterm [$net getITerms] {
-        lappend terminals [[$iterm getInst] getName]/[[$iterm getMTerm] getName]
+        if {![diode $iterm]} {
+            lappend terminals [[$iterm getInst] getName]/[[$iterm getMTerm] getName]
+        }
     }
     foreach bterm [$net getBTerms] {
         lappend terminals [$bterm getName]
     }
     return [lsort $terminals]
+}
+
+proc check::diode {iterm} {
+    return [expr {[[[$iterm getInst] getMaster] getType] eq "CORE_ANTENNACELL"}]
+}
+
+proc check::diodes {net} {
+    set count 0
+    foreach iterm [$net getITerms] {
+        incr count [diode $iterm]
+    }
+    return $count
 }
 
 # Kept cells and nets, synthesis against the end
@@ -61,6 +77,7 @@ proc check::kept {synthesis final} {
         }
     }
     set nets 0
+    set diodes 0
     foreach net [$synthesis getNets] {
         if {![$net isDoNotTouch]} {
             continue
@@ -69,14 +86,17 @@ proc check::kept {synthesis final} {
         set routed [$final findNet [$net getName]]
         if {$routed eq "NULL"} {
             fault "net [$net getName] is gone"
-        } elseif {[terminals $routed] ne [terminals $net]} {
+            continue
+        }
+        if {[terminals $routed] ne [terminals $net]} {
             fault "net [$net getName] reaches {[terminals $routed]}, written as {[terminals $net]}"
         }
+        incr diodes [diodes $routed]
     }
     if {$instances == 0} {
         fault "synthesis marked no instance dont_touch"
     }
-    return [list $instances $nets]
+    return [list $instances $nets $diodes]
 }
 
 proc check::run {} {
@@ -95,7 +115,7 @@ proc check::run {} {
     read_db [file join $env(BLOCK_RESULTS) 6_final.odb]
     set block [ord::get_db_block]
 
-    lassign [kept [[$synthesis getChip] getBlock] $block] instances nets
+    lassign [kept [[$synthesis getChip] getBlock] $block] instances nets diodes
     if {[catch {check_placement -verbose} message]} {
         fault "check_placement: $message"
     }
@@ -106,7 +126,8 @@ proc check::run {} {
     if {[llength $faults]} {
         error "check: [llength $faults] faults"
     }
-    puts "check: $instances dont_touch instances and $nets nets as written, placement legal"
+    puts "check: $instances dont_touch instances and $nets nets as written, [netlist::count $diodes {antenna diode}] on those nets,\
+        placement legal"
 }
 
 check::run

@@ -30,6 +30,11 @@ export DONT_USE_CELLS += $(VUVIA_CELLS)
 # dont_use does not stop repair_timing from cloning a pg gate that drives a
 # critical net (test block_cloning_copies_pg_gates_unless_skipped).
 export SKIP_GATE_CLONING = 1
+# The floorplan's repair_timing runs before any stage applies DONT_USE_CELLS.
+export PRE_FLOORPLAN_TCL = $(VUVIA_ROOT)/block/dont_use.tcl
+# A pin swap on a gate that reads a marked net stops the flow with ODB-0372
+# or ODB-0373, and OpenROAD has no narrower switch than this one.
+export SKIP_PIN_SWAP = 1
 
 # Without dont_touch marks global placement removes the sleep buffers and
 # the resizer buffers the outputs of sleeping pg cells.
@@ -38,3 +43,10 @@ export POST_SYNTH_TCL = $(VUVIA_ROOT)/block/keep.tcl
 # pdngen would lay VDD followpins on the VGND rails of pgdbl rows.
 export PRE_PDN_TCL = $(VUVIA_ROOT)/block/pdn_before.tcl
 export POST_PDN_TCL = $(VUVIA_ROOT)/block/pdn_after.tcl
+
+# Antenna diodes may join the marked nets.
+export PRE_GLOBAL_ROUTE_TCL = $(VUVIA_ROOT)/block/antenna.tcl
+export PRE_DETAIL_ROUTE_TCL = $(VUVIA_ROOT)/block/antenna.tcl
+
+# The demo's antenna case: the pins of sleep_far and far_gate's data
+export IO_CONSTRAINTS = $(VUVIA_ROOT)/block/pins.tcl

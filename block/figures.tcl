@@ -3,7 +3,8 @@
 #
 # Die and core come from the floorplan log and are compared with the areas
 # in the final metrics, and the cells of the final DEF, fill left out, are
-# compared with the final instance count.
+# compared with the final instance count. The worst setup and hold slack
+# are the final report's.
 
 namespace eval figures {
     variable platform sky130hd
@@ -118,6 +119,7 @@ proc figures::kind {master} {
         {^(s|e|se)?df}                                  {hd flip-flops}
         {^lpflow_inputiso}                              isolation
         {^(buf|clkbuf|clkdlybuf|dlygate|dlymetal|bufbuf|bufinv|clkinv|inv)} {buffers and inverters}
+        {^diode}                                        {antenna diodes}
         {^tap}                                          taps
         {^(fill|decap)}                                 fill
     } {
@@ -162,6 +164,8 @@ proc figures::run {folder} {
     agree core $core [metric $report finish__design__core__area $report_path] $report_path
     set utilisation [metric $report finish__design__instance__utilization $report_path]
     set instances [metric $report finish__design__instance__count $report_path]
+    set setup [metric $report finish__timing__setup__ws $report_path]
+    set hold [metric $report finish__timing__hold__ws $report_path]
 
     set route_path [file join $logs 5_2_route.json]
     set wire [metric [metrics $route_path] detailedroute__route__wirelength $route_path]
@@ -197,11 +201,13 @@ proc figures::run {folder} {
     puts [format "%-24s %.1f %%, fill left out" utilisation [expr {100 * $utilisation}]]
     puts "cells"
     set order [lsort [lsearch -all -inline [dict keys $kinds] pg_*]]
-    lappend order {hd flip-flops} {hd logic} isolation {buffers and inverters} taps fill
+    lappend order {hd flip-flops} {hd logic} isolation {buffers and inverters} {antenna diodes} taps fill
     foreach kind $order {
         puts [format "  %-22s %5d" $kind [expr {[dict exists $kinds $kind] ? [dict get $kinds $kind] : 0}]]
     }
     puts [format "%-24s %.0f um" "wire length" $wire]
+    puts [format "%-24s %.3f ns" "setup slack" $setup]
+    puts [format "%-24s %.3f ns" "hold slack" $hold]
     puts "run time"
     foreach {stage seconds} $times {
         puts [format "  %-22s %5.1f s" $stage $seconds]

@@ -189,6 +189,10 @@ proc isolation::load_fault {domain name pin states} {
         }
         return {}
     }
+    # An antenna diode reads nothing.
+    if {$kind eq "diode"} {
+        return {}
+    }
     return "an input of a powered cell"
 }
 

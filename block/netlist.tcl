@@ -17,7 +17,8 @@ proc netlist::is_output {pin} {
 
 # What a cell is to the sleep check: tie, {pg CONFIGURATION}, unknown (a pg
 # cell without a configuration), buffer and inverter (input A),
-# {isolation SLEEP_PIN} for the hd input isolation cells, or other.
+# {isolation SLEEP_PIN} for the hd input isolation cells, diode for the
+# antenna diodes, or other.
 proc netlist::cell_kind {cell} {
     if {[regexp {^pg_sleeptie_\w+$} $cell]} {
         return tie
@@ -39,6 +40,9 @@ proc netlist::cell_kind {cell} {
     }
     if {[regexp {^sky130_fd_sc_hd__lpflow_inputiso[01]n_\d+$} $cell]} {
         return {isolation SLEEP_B}
+    }
+    if {[regexp {^sky130_fd_sc_hd__diode_\d+$} $cell]} {
+        return diode
     }
     return other
 }

@@ -533,6 +533,8 @@ The demo block shows the cells placed and routed in a real block beside sky130_f
 
 Two nets make the resizer work around the pg cells, as a real design does. The flip-flop broadcast_flop drives the last input of all 24 sleeping gates (net ``broadcast``). A pg_aoi21_1_s1 held awake by lane 0's tie drives the last input of all 24 always-on gates (net ``spread``), which also loads it past its max_capacitance of 0.0742 pF. block/constraint.sdc limits fanout to 16, so the resizer must buffer both nets whatever size it gives their drivers.
 
+Two more cases hold the recipe to what a larger block does to it (G1 to G3 in "vuvia-header: design review table"). The first is a chain of 36 sleeping gates, S1 and S2 of all four functions in turn, from the flip-flop chain_launch through an isolation cell to chain_capture. Each gate reads the one before on the slower of two commutative inputs (B of pg_nand2_1, A of pg_nor2_1, A2 of pg_aoi21_1 and A1 of pg_oai21_1 by the tt Liberty), takes its other inputs from the stage flip-flops and sleeps on a lane's branch in turn. The chain misses the 5 ns clock by 0.725 ns already at the floorplan, before any wire is placed, so every stage's repair_timing works on it, and every net between its gates is marked. No move can mend it, because the gates are dont_use and their nets are marked, so the block ends with negative slack on purpose. The second case is the port ``sleep_far``, which drives the SLEEP pin of far_gate, a pg_nand2_1_s0, and nothing else. block/pins.tcl puts its pin on met4 at the middle of the top edge and the pins of far_gate's data at the middle of the bottom edge, so the marked net crosses the block. A gate on a net without a driver may carry 400 times its area in metal side wall on each layer, and the 0.258 um2 of a SLEEP pin allows about 64 um of met4. Global routing ran the net down met4, and antenna repair, which cannot hop a wire on met4 two layers up, needs a diode.
+
 ``make block`` runs OpenROAD-flow-scripts on the sky130hd platform from scratch in build/block/flow, with block/config.mk. Our site LEF, the built LEF, GDS and tt Liberty of every row cell are added to the platform's (ADDITIONAL_LEFS, ADDITIONAL_GDS, ADDITIONAL_LIBS), and ADDITIONAL_SITES = pgdbl gives the pgdbl rows over the unithd rows. The kit's tap cells, fill cells and power grid are the platform's own, OR_SEED is 7 and NUM_CORES is what ``nproc`` gives. Yosys is skipped because the netlist is already mapped. The README's section "Using the cells in an ORFS design" gives the same recipe for a user's block.
 
 Keeping the block as written
@@ -542,7 +544,11 @@ The resizer must stay free to buffer any net into a pg input and out of an awake
 
 The pg gates themselves carry no mark. Our first recipe marked them and their Y nets, and a design that is not in this repository stopped in global placement with RSZ-3006, because the resizer could not buffer a net with a kept pg gate among its loads (R25 in "vuvia-header: design review table"). The same hazard is why the nets into isolation cells are marked, since the cells are kept.
 
-S0, S1 and S2 share function and footprint, so the resizer treats them as sizes of one cell. block/config.mk puts every row cell into DONT_USE_CELLS, so the resizer never chooses one, and it cannot swap an instance for another configuration. It still buffers around them. dont_use does not stop gate cloning, which copied a pg gate that drives a critical net in test block_cloning_copies_pg_gates_unless_skipped, so the block sets SKIP_GATE_CLONING (R27). Pin swapping stays on. It exchanges commutative inputs such as A and B of a nand2, which leaves the function and the configuration alone.
+S0, S1 and S2 share function and footprint, so the resizer treats them as sizes of one cell. block/config.mk puts every row cell into DONT_USE_CELLS, so the resizer never chooses one, and it cannot swap an instance for another configuration. It still buffers around them. ORFS applies the list from global placement on, but its floorplan already runs repair_timing with sizeup when a block misses its clock. Without block/dont_use.tcl, which applies the list before the floorplan, that repair_timing left 18 of the chain's 36 gates in other configurations, 9 of them in S0 (G3). The hook also stops the flow when the list leaves out a pg cell of the block. dont_use does not stop gate cloning, which copied a pg gate that drives a critical net in test block_cloning_copies_pg_gates_unless_skipped, so the block sets SKIP_GATE_CLONING (R27).
+
+Pin swapping is off as well (SKIP_PIN_SWAP). A swap exchanges commutative inputs such as A and B of a nand2, which leaves the function and the configuration alone, but where one of the two nets is marked OpenROAD stops the flow with ODB-0372 or ODB-0373 instead of skipping the move (G1). With pin swaps on, the floorplan's repair_timing stopped on ``chain[20]``. OpenROAD has no switch for the swaps of one gate, and a dont_touch mark on the gates that read marked nets would forbid buffers before their other inputs (R25). On this block the switch costs nothing. A probe run with pin swaps on and those 35 gates marked dont_touch instead swapped no pin in any stage and ended at -1.162 ns of setup slack against the recipe's -1.110 ns.
+
+Antenna repair joins diodes to nets, and OpenROAD stops with ODB-0373 where a diode would join a marked net (G2). block/antenna.tcl, which ORFS sources before global and before detailed routing, wraps repair_antennas so that it lifts the marks of all nets, repairs, and sets them again. A diode reads nothing, and antenna repair inserts nothing else, so no buffer can reach a marked net that way. block/check.tcl and block/isolation.tcl accept diodes on the marked nets and treat any other new load as before.
 
 Around the power grid, block/pdn_before.tcl takes the pgdbl rows out and block/pdn_after.tcl puts them back (R21). pdngen lays each met1 followpin by the orientation of the row under it, so with the pgdbl rows present it put VDD on every second VGND line. It also skips dont_touch instances when it connects supplies, so the hooks lift the instance marks for that step.
 
@@ -556,40 +562,45 @@ After the flow, ``make block`` runs the block's own checks and stops on any fail
 ====================  ==========================================================================================
 check                 what it asks of the block
 ====================  ==========================================================================================
-block/check.tcl       every dont_touch cell and net of synthesis reaches the final database unchanged, and check_placement is clean
+block/check.tcl       every dont_touch cell and net of synthesis reaches the final database unchanged but for antenna diodes on the nets, and check_placement is clean
 block/rows.tcl        every pg cell sits on a pgdbl row, on its site grid, with VGND rails at its bottom and top edges and VPWR across its middle
 block/cells.tcl       block/demo.v and the final netlist use every row cell that signoff/vuvia.toml lists and no other cell of ours
-block/isolation.tcl   no output of a switchable S1 or S2 cell reaches a powered cell's input except through an isolation cell of its own sleep domain (C1)
+block/isolation.tcl   no output of a switchable S1 or S2 cell reaches a powered cell's input except through an isolation cell of its own sleep domain (C1), so no buffer or inverter sits on a sleeping net
 block/repair.tcl      every pg instance of block/demo.v keeps its master in the final netlist, so each pg master comes as often in both, and ``broadcast`` and ``spread`` each carry at least one buffer that the flow inserted
 ====================  ==========================================================================================
 
-The tests in tests/test_block.tcl, tests/test_block_check.tcl and tests/test_block_repair.tcl give each check cases that must fail. block/rows.tcl, for example, fails a database in which one pg cell has moved one unithd row up, so that VPWR lies at its edges, and block/isolation.tcl fails a buffer between a sleeping output and its isolation cell. block/repair.tcl fails a final netlist with one pg instance more, one fewer, and two configurations exchanged, which leaves every count equal. block/isolation.tcl and block/repair.tcl read any flat mapped netlist, so a designer can run them on a block of their own.
+The tests in tests/test_block.tcl, tests/test_block_check.tcl and tests/test_block_repair.tcl give each check cases that must fail. block/rows.tcl, for example, fails a database in which one pg cell has moved one unithd row up, so that VPWR lies at its edges, and block/isolation.tcl fails a buffer between a sleeping output and its isolation cell. block/repair.tcl fails a final netlist with one pg instance more, one fewer, and two configurations exchanged, which leaves every count equal. block/isolation.tcl and block/repair.tcl read any flat mapped netlist, so a designer can run them on a block of their own. tests/test_block_recipe.tcl takes each of the three changes of G1 to G3 out of a copy of the project with a patch of tests/faults/, runs ``make block`` on the three copies at once, and asks each to fail as the scale case did.
 
 The figures
 -----------
 
-The table gives the block from one ``make block`` on this machine (8 cores, shared with other work), printed by ``tclsh block/figures.tcl build/block/flow``. A second run, in a clean clone under .ci/run, gave the same final DEF byte for byte.
+The table gives the block from the ``make block`` that ``make check`` ran on this machine (8 cores, with no other flow running), printed by ``tclsh block/figures.tcl build/block/flow``.
 
 =====================  ==============================================================
 figure                 value
 =====================  ==============================================================
-die                    88.10 by 88.10 um
-core                   85.56 by 84.32 um
-utilisation            47.7 %, fill left out
-each of the 12 gates   4, and a fifth pg_aoi21_1_s1 that drives ``spread``
+die                    95.19 by 95.19 um
+core                   92.46 by 89.76 um
+utilisation            49.7 %, fill left out
+pg gates               86, the chain's 36 among them: 4 of each S0 gate and a fifth pg_nand2_1_s0, far_gate, and 8 to 10 of each S1 and S2 gate
 pg_sleeptie_1          8
-hd flip-flops          81
+hd flip-flops          83
 hd logic               48 xor2_1
-isolation cells        24
-buffers and inverters  42 (9 in the sleep tree, 33 inserted by the flow)
-tap cells              99
-fill cells             702
-wire length            4341 um
-flow stages            synth 2.5 s, floorplan 6.2 s, place 22.4 s, cts 9.2 s, route 92.0 s, finish 11.9 s
-flow wall time         185 s, as ``make block`` printed it
+isolation cells        25
+buffers and inverters  59 (9 in the sleep tree, 50 inserted by the flow)
+antenna diodes         1, on ``sleep_far``
+tap cells              105
+fill cells             842
+wire length            6036 um
+setup slack            -1.110 ns, the chain's, by design
+hold slack             0.426 ns
+flow stages            synth 2.0 s, floorplan 4.0 s, place 6.2 s, cts 5.1 s, route 119.2 s, finish 8.2 s
+flow wall time         176 s, as ``make block`` printed it
 =====================  ==============================================================
 
-block/repair.tcl on the same run printed that the flow inserted 33 buffers and inverters, 3 of them before pg inputs and 2 after pg outputs. ``broadcast`` carries 1 inserted buffer to its 24 loads and ``spread`` carries 2, and the two on ``spread`` count both after a pg output and before pg inputs. The other 30 are the flow's 16 port buffers and the 14 buffers and inverters of its clock tree. The wall time holds ORFS's own start-up for each stage, which the stage times leave out. At a 5 ns clock the block meets timing at tt with 2.91 ns of setup slack and 0.38 ns of hold slack, by the flow's 6_finish.rpt of the same run. block/constraint.sdc gives the clock, input and output delays of 20 % of the period and the fanout limit, and the flow times with our tt Liberty beside the platform's. signoff's routed check passes on it: the block uses every row cell as drawn, Magic's and KLayout's DRC find nothing, and its LVS matches 3209 devices (build/signoff/vuvia/routed/netgen.out of the sign-off run on the same block).
+block/repair.tcl on the same run printed that the flow inserted 50 buffers and inverters, 16 of them before pg inputs and 3 after pg outputs. ``broadcast`` carries 1 inserted buffer to its 24 loads and ``spread`` carries 2. The 50 are the flow's 20 port buffers, the 16 buffers and inverters of its clock tree and 14 that its resizer placed. The wall time holds ORFS's own start-up for each stage, which the stage times leave out. Detailed routing takes most of it. Its last 7 spacing violations, all at the pins of chain_30, a pg_oai21_1_s1, cleared in its 6th iteration. An earlier ``make block`` of the same netlist and recipe took 264 s, 187.9 s of it in routing, and ended with the same wire length and slack.
+
+The slack is the flow's final figure at tt (6_report.json), where block/constraint.sdc gives a 5 ns clock, input and output delays of 20 % of the period and the fanout limit, and the flow times with our tt Liberty beside the platform's. Only the chain misses the clock. OpenSTA on the final database with its parasitics puts the next endpoint, the port ``far_y``, at 2.10 ns and the lanes' outputs at 2.88 ns. The same demo without the two new cases and with the recipe before G1 to G3 met timing with 2.907 ns of setup slack and 0.382 ns of hold slack, had no antenna diode, and took 170 s of flow wall time (``make block`` on commit cefe82f, on the same machine with no other flow running). signoff's routed check passes on the block: it uses every row cell as drawn, Magic's and KLayout's DRC find nothing, and its LVS matches 3604 devices (build/signoff/vuvia/routed/netgen.out of the sign-off run on the same block).
 
 .. image:: images/block.png
    :alt: the routed demo block

@@ -2,7 +2,7 @@
 vuvia-header: design review table
 =====================================
 
-This table follows each finding of the plan's review ("Design review of the architecture") and of the review cases that came later, from the failing case to the test or run that covers it. Findings R1 to R12 are the plan review's. R13 to R18 came from sign-off runs of our first build and from reading its layout, R19 and R20 from the tests of the characterisation, R21 from the demo block, R22 to R24 from the sign-off runs and the demo block of the three functions that joined pg_nand2_1 in step 4, R25 to R27 from running the block recipe on a design that is not ours, and R28 and R29 from the audits of step 5. C1 to C3 are the cases of the second review of the plan. A finding whose part is not built yet names the step of the plan ("vuvia-header: architecture", Order of work) that builds it, and stays in signoff/pending until its test exists.
+This table follows each finding of the plan's review ("Design review of the architecture") and of the review cases that came later, from the failing case to the test or run that covers it. Findings R1 to R12 are the plan review's. R13 to R18 came from sign-off runs of our first build and from reading its layout, R19 and R20 from the tests of the characterisation, R21 from the demo block, R22 to R24 from the sign-off runs and the demo block of the three functions that joined pg_nand2_1 in step 4, R25 to R27 from running the block recipe on a design that is not ours, and R28 and R29 from the audits of step 5. C1 to C3 are the cases of the second review of the plan. G1 to G3 are the plan's findings of the scale case ("Design review of the architecture", "Findings of the scale case"), a block of 1290 pg cells that is not in this repository, each with a case of our own in the demo block. A finding whose part is not built yet names the step of the plan ("vuvia-header: architecture", Order of work) that builds it, and stays in signoff/pending until its test exists.
 
 Unless a row says otherwise, "the sign-off run" is ``signoff run signoff/vuvia.toml`` on the row cells, as ``make check`` runs it.
 
@@ -151,7 +151,7 @@ Findings
    * - R27
      - with every pg master dont_use, ``repair_timing -setup`` still cloned a pg_nand2_1_s0 that drives a critical net of 30 flip-flops, as a second pg_nand2_1_s0, which changes the pg count of a block
      - minor
-     - block/config.mk sets SKIP_GATE_CLONING; pin swapping stays, because it exchanges only commutative inputs and leaves the master alone
+     - block/config.mk sets SKIP_GATE_CLONING. Pin swapping stayed on, because it exchanges only commutative inputs and leaves the master alone, until G1 turned it off.
      - test block_cloning_copies_pg_gates_unless_skipped (two gates become four by default and stay two with -skip_gate_cloning); block/repair.tcl on the demo block
    * - R28
      - Magic measures a corner by the larger of its two offsets, so pg_nor2_1's staggered li1 widenings (R18), 0.13 um across and 0.19 um up from each other and 0.23 um apart, broke li.3 (0.20 um) at two corners in each configuration
@@ -178,6 +178,21 @@ Findings
      - major
      - wake-up from SLEEP falling to Y as a Liberty arc over the slew and load grid and a Verilog path delay, and the largest load's figure on the datasheet
      - bench wake_load, below; the Liberty arc of S1 and S2 at tt and ss, compared at the middle point with a deck written directly in test point_pg_nand2_1_s1_wake; the Verilog path in test verilog_delays_are_liberty_middle_entries. The datasheets in doc/datasheets/ give the wake-up bench's time at the middle and the largest load.
+   * - G1
+     - in the scale case, CTS's repair_timing swapped the inputs of a sleeping pg_aoi21_1_s2 whose A2 reads the marked Y net of a sleeping pg_aoi21_1_s1, and OpenROAD stopped with "[ERROR ODB-0373] Attempt to connect iterm to dont_touch net" instead of skipping the move. The demo's chain of 36 sleeping gates, each reading the one before on its slower commutative input, stops the floorplan's repair_timing with "[ERROR ODB-0372] Attempt to disconnect iterm chain_20/A of dont_touch net chain[20]" when pin swaps are on.
+     - major
+     - block/config.mk sets SKIP_PIN_SWAP. OpenROAD has no switch for the pin swaps of one gate, and dont_touch on the gates that read marked nets would forbid buffers before their other inputs (R25). A probe ``make block`` with pin swaps on and the chain's 35 reading gates marked dont_touch in their place swapped no pin in any stage and ended at -1.162 ns of setup slack, against -1.110 ns for the recipe, so on the demo block the switch costs no slack.
+     - ``make block`` completes with the chain in the block. Test block_recipe_swapping_pins_stops_on_the_chain applies tests/faults/block_pin_swap.patch to a copy and finds the flow stopped with ODB-0372 or ODB-0373 on one net of the chain.
+   * - G2
+     - in the scale case, detailed routing finished with no violation and its antenna repair stopped with "[ERROR ODB-0373] Attempt to connect iterm to dont_touch net sleep_branch[85]", where a diode would join a long sleep branch. In the demo, ``sleep_far`` runs 84 um down met4 from its pin at the top edge to the SLEEP pin of far_gate. By hand, 84.2 um of met4, 0.8 um thick, has 135 um2 of side wall, 522 times the 0.258 um2 of the gate, over the 400 the kit allows a net without diffusion. Global routing's antenna repair cannot hop a met4 wire two layers up, so it needs a diode, and it stopped with ODB-0373 on ``sleep_far``.
+     - major
+     - block/antenna.tcl, which ORFS sources before global and before detailed routing, wraps repair_antennas so that it lifts the marks of the nets, repairs, and sets the marks again. A diode reads nothing and antenna repair inserts nothing else, so no buffer reaches a marked net that way. block/check.tcl accepts diodes, known by their LEF class, on marked nets, and block/isolation.tcl counts a diode as no reader where a netlist keeps it (ORFS's 6_final.v leaves diodes out).
+     - ``make block`` completes with 1 antenna diode on ``sleep_far``, which block/check.tcl reports. Test block_recipe_antenna_repair_stops_on_sleep_far applies tests/faults/block_antenna_marks.patch to a copy and finds the flow stopped with ODB-0373 on ``sleep_far`` and no other net. Tests block_antenna_lifts_the_net_marks_for_the_repair_only, block_antenna_sets_the_marks_again_after_a_failed_repair, block_check_antenna_diode_on_a_kept_net, block_check_buffer_named_as_a_diode_on_a_kept_net and block_isolation_passes_antenna_diodes.
+   * - G3
+     - in the scale case, ORFS's floorplan ran repair_timing with sizeup and ``-match_cell_footprint`` on a block that missed its clock, before any stage applies DONT_USE_CELLS, and resized 12 instances, two sleeping S2 cells among them into S0. The demo's chain misses the 5 ns clock by 0.725 ns at the floorplan. There repair_timing resized 23 instances, and 18 of the chain's 36 gates left the floorplan in another configuration: 9 in S0, which never sleeps, and 9 S1 gates in S2 (2_1_floorplan.odb of a run up to the floorplan with the patch below).
+     - major
+     - block/dont_use.tcl, sourced as PRE_FLOORPLAN_TCL, applies DONT_USE_CELLS before the floorplan's repair_timing, and stops the flow when the list leaves out a pg cell of the block.
+     - ``make block``: the floorplan's repair_timing resizes nothing, and block/repair.tcl finds every pg instance as written. Test block_recipe_floorplan_without_dont_use_changes_configurations applies tests/faults/block_floorplan_dont_use.patch to a copy, where the flow completes and block/repair.tcl names a gate of the chain in another configuration. Tests block_dont_use_applies_the_list_at_floorplan, block_dont_use_refuses_a_pg_master_left_out and block_dont_use_refuses_an_unset_list.
 
 The planted faults
 ==================

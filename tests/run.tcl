@@ -104,6 +104,17 @@ proc built_gds {} {
     }
 }
 
+# The text of the file at PATH; a missing file is an error.
+proc file_text {path} {
+    if {![file readable $path]} {
+        error "no $path"
+    }
+    set file [open $path]
+    set text [read $file]
+    close $file
+    return $text
+}
+
 proc one_line {text} {
     return [regsub -all {\s*\n\s*} [string trim $text] { / }]
 }

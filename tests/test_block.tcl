@@ -182,7 +182,7 @@ test block_netlist_output_pins_match_the_lef {
 }
 
 test block_netlist_cell_kinds_match_the_lef {
-    set expected {buffer {A X} inverter {A Y} {isolation SLEEP} {A SLEEP X} {isolation SLEEP_B} {A SLEEP_B X}}
+    set expected {buffer {A X} inverter {A Y} {isolation SLEEP} {A SLEEP X} {isolation SLEEP_B} {A SLEEP_B X} diode DIODE}
     set seen {}
     foreach path [block_test::lef_files] {
         dict for {macro pins} [block_test::lef_pins $path] {
@@ -200,12 +200,12 @@ test block_netlist_cell_kinds_match_the_lef {
             dict incr seen [lindex $kind 0]
         }
     }
-    foreach kind {buffer inverter isolation pg} {
+    foreach kind {buffer inverter isolation pg diode} {
         if {![dict exists $seen $kind]} {
             error "no $kind in the LEF files"
         }
     }
-    expect [list [dict get $seen buffer] [dict get $seen inverter] [dict get $seen isolation]] {28 16 4}
+    expect [list [dict get $seen buffer] [dict get $seen inverter] [dict get $seen isolation] [dict get $seen diode]] {28 16 4 1}
 }
 
 # Cells
@@ -271,6 +271,16 @@ test block_isolation_fails_s1_into_a_flop {
 # A resizer's buffer on a sleeping output is a powered cell that reads it.
 test block_isolation_fails_a_buffer_before_the_isolation_cell {
     block_test::lines [block_test::isolation buffered_output] {1 {{isolation: gate (pg_nand2_1_s1) in the sleep domain of sleep drives y into rebuffer_1/A (sky130_fd_sc_hd__buf_2): an input of a powered cell}}}
+}
+
+# A buffer that the flow inserted on the net between two sleeping gates
+test block_isolation_fails_a_buffer_inside_the_domain {
+    block_test::lines [block_test::isolation inserted_buffer] {1 {{isolation: first (pg_aoi21_1_s1) in the sleep domain of sleep drives first_y into rebuffer3/A (sky130_fd_sc_hd__buf_1): an input of a powered cell}}}
+}
+
+test block_isolation_passes_antenna_diodes {
+    block_test::isolation_passes antenna_diodes "2 switchable pg cells in 1 sleep domain, each output\
+        isolated or kept in its domain; 0 held awake by pg_sleeptie_1, 0 in S0"
 }
 
 test block_isolation_passes_s0_into_a_flop {

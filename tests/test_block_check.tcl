@@ -89,7 +89,36 @@ test block_keep_marks_what_must_not_change {
 test block_check_good {
     lassign [block_check::check [block_check::case good {}]] status lines
     expect $status 0
-    expect $lines [list "check: 2 dont_touch instances and 3 nets as written, placement legal"]
+    expect $lines [list "check: 2 dont_touch instances and 3 nets as written, 0 antenna diodes on those nets, placement legal"]
+}
+
+# A diode reads nothing, so it may join a kept net (G2).
+test block_check_antenna_diode_on_a_kept_net {
+    set folder [block_check::case diode {
+        "COMPONENTS 4 ;"
+        "COMPONENTS 5 ;\n    - ANTENNA_1 sky130_fd_sc_hd__diode_2 + PLACED ( 10120 2720 ) N ;"
+        "( sleeping_s1_0 SLEEP ) ( isolation_s1_0 SLEEP ) + USE SIGNAL ;"
+        "( sleeping_s1_0 SLEEP ) ( isolation_s1_0 SLEEP ) ( ANTENNA_1 DIODE ) + USE SIGNAL ;"
+    }]
+    lassign [block_check::check $folder] status lines
+    expect $status 0
+    expect $lines [list "check: 2 dont_touch instances and 3 nets as written, 1 antenna diode on those nets, placement legal"]
+}
+
+# A buffer named as antenna repair names its diodes is still a load,
+# because check.tcl knows a diode by its LEF class.
+test block_check_buffer_named_as_a_diode_on_a_kept_net {
+    set folder [block_check::case named_diode {
+        "COMPONENTS 4 ;"
+        "COMPONENTS 5 ;\n    - ANTENNA_1 sky130_fd_sc_hd__buf_1 + PLACED ( 10120 2720 ) N ;"
+        "( sleeping_s1_0 SLEEP ) ( isolation_s1_0 SLEEP ) + USE SIGNAL ;"
+        "( sleeping_s1_0 SLEEP ) ( isolation_s1_0 SLEEP ) ( ANTENNA_1 A ) + USE SIGNAL ;"
+    }]
+    lassign [block_check::check $folder] status lines
+    expect $status 1
+    expect [lindex $lines 0] \
+        "check: FAIL net sleep_branch reaches {ANTENNA_1/A isolation_s1_0/SLEEP sleep_root/X sleeping_s1_0/SLEEP},\
+            written as {isolation_s1_0/SLEEP sleep_root/X sleeping_s1_0/SLEEP}"
 }
 
 # The pg gates are free, so a changed configuration is block/repair.tcl's to find.

@@ -72,9 +72,12 @@ test block_figures_good {
         "  hd logic                   1" \
         "  isolation                  1" \
         "  buffers and inverters      2" \
+        "  antenna diodes             1" \
         "  taps                       2" \
         "  fill                       3" \
         "wire length              1234 um" \
+        "setup slack              -0.250 ns" \
+        "hold slack               0.125 ns" \
         "run time" \
         "  synth                    0.6 s" \
         "  floorplan                4.0 s" \
@@ -139,15 +142,15 @@ test block_figures_core_area_below_tolerance {
 
 test block_figures_components_miscounted {
     set folder [block_figures::case components]
-    block_figures::edit [file join $folder results sky130hd vuvia_demo base 6_final.def] "COMPONENTS 15 ;" "COMPONENTS 16 ;"
-    block_figures::refused $folder "figures: */6_final.def declares 16 components and lists 15"
+    block_figures::edit [file join $folder results sky130hd vuvia_demo base 6_final.def] "COMPONENTS 16 ;" "COMPONENTS 17 ;"
+    block_figures::refused $folder "figures: */6_final.def declares 17 components and lists 16"
 }
 
 test block_figures_instances_disagree {
     set folder [block_figures::case instances]
     block_figures::edit [file join [block_figures::logs $folder] 6_report.json] \
-        {"finish__design__instance__count": 12,} {"finish__design__instance__count": 13,}
-    block_figures::refused $folder "figures: */6_final.def holds 12 cells besides fill, */6_report.json counts 13"
+        {"finish__design__instance__count": 13,} {"finish__design__instance__count": 14,}
+    block_figures::refused $folder "figures: */6_final.def holds 13 cells besides fill, */6_report.json counts 14"
 }
 
 test block_figures_unknown_master {
@@ -155,6 +158,13 @@ test block_figures_unknown_master {
     block_figures::edit [file join $folder results sky130hd vuvia_demo base 6_final.def] \
         sky130_fd_sc_hd__xor2_1 nokit__xor2_1
     block_figures::refused $folder "figures: nokit__xor2_1 is of no known kind"
+}
+
+test block_figures_missing_hold_slack {
+    set folder [block_figures::case missing_hold]
+    block_figures::edit [file join [block_figures::logs $folder] 6_report.json] \
+        {"finish__timing__hold__ws": 0.125} {"finish__timing__hold__tns": 0}
+    block_figures::refused $folder "figures: no finish__timing__hold__ws in */6_report.json"
 }
 
 test block_figures_two_elapsed_lines {

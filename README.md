@@ -56,16 +56,26 @@ The demo block is also the recipe for a design of your own on the sky130hd platf
 
 | variable | value | what it does |
 | --- | --- | --- |
+| `SYNTH_NETLIST_FILES` | your mapped netlist | hands ORFS the netlist in place of Yosys's, so every pg instance keeps the configuration you chose |
 | `ADDITIONAL_SITES` | `pgdbl` | builds pgdbl rows over the unithd rows, for the double-height cells |
 | `ADDITIONAL_LEFS` | `$(VUVIA_ROOT)/lef/vuvia_site.lef`, then `$(VUVIA_ROOT)/lef/CELL.lef` of each cell | the site first, because every cell LEF names it |
 | `ADDITIONAL_LIBS` | `$(VUVIA_ROOT)/lib/vuvia__tt_025C_1v80.lib` | timing, power and the sleep attributes of the cells |
 | `ADDITIONAL_GDS` | `$(VUVIA_ROOT)/build/gds/CELL.gds` of each cell | our layouts, merged into the final GDS |
 | `DONT_USE_CELLS` | `+= $(VUVIA_CELLS)` | keeps each instance in its configuration, since the resizer would otherwise swap S0, S1 and S2 as sizes of one cell |
+| `PRE_FLOORPLAN_TCL` | `$(VUVIA_ROOT)/block/dont_use.tcl` | applies DONT_USE_CELLS before the floorplan's repair_timing, which ORFS runs before any stage applies it, and stops the flow if the list leaves out a pg cell of the block |
 | `SKIP_GATE_CLONING` | `1` | stops repair_timing from copying a pg gate, which dont_use does not prevent |
+| `SKIP_PIN_SWAP` | `1` | stops repair_timing from swapping the inputs of a gate, a move that stops the flow where one of the two inputs is a marked net |
 | `POST_SYNTH_TCL` | `$(VUVIA_ROOT)/block/keep.tcl` | marks dont_touch the sleep tree, the sleep ties, the isolation cells and the nets into them, and the Y nets of pg cells that can sleep, and nothing else |
 | `PRE_PDN_TCL` and `POST_PDN_TCL` | `$(VUVIA_ROOT)/block/pdn_before.tcl` and `$(VUVIA_ROOT)/block/pdn_after.tcl` | hide the pgdbl rows from pdngen, which would otherwise lay VDD on their VGND rails |
+| `PRE_GLOBAL_ROUTE_TCL` and `PRE_DETAIL_ROUTE_TCL` | `$(VUVIA_ROOT)/block/antenna.tcl` for both | lifts the marks of the nets while antenna repair runs, so that it can join a diode to a marked net |
 
 The resizer stays free to buffer every net into a pg input and out of an awake pg output, as it does for hd cells. It leaves the marked nets as written, so the sleep tree must be buffered in the netlist you give, and an output that can sleep drives only its isolation cell and pg cells of its own sleep domain. keep.tcl reads block/netlist.tcl beside it, so use the hooks where they lie in the checkout.
+
+A larger block stopped the flow in three places that the first demo block never reached, and three lines of the table are the fixes (G1 to G3 in "vuvia-header: design review table"). In two of the three OpenROAD raised an error, ODB-0372 or ODB-0373, where a move would take a pin off a dont_touch net or join one to it, rather than skip the move.
+
+- ORFS's floorplan runs repair_timing on a block that misses its clock, sizeup among its moves, and only later stages apply DONT_USE_CELLS. S0, S1 and S2 share one footprint, so the floorplan turned sleeping cells into S0 cells, which never sleep. block/dont_use.tcl applies the list first.
+- A pin swap on a gate that reads a sleeping net moves that net to another pin, which stops the flow. OpenROAD has no switch for the pin swaps of one gate, and a dont_touch mark on the gate would also forbid buffers before its other inputs, which stopped a design in global placement before (R25). So SKIP_PIN_SWAP turns pin swaps off for the whole block. On the demo block this costs no slack. We ran `make block` once more with pin swaps on and the 35 gates that read a marked net marked dont_touch in their place, and repair_timing swapped no pin in any stage, because the one path that misses the clock runs through those gates. That run ended at -1.162 ns of setup slack, against -1.110 ns for the recipe, a difference of placement, since neither run swapped a pin. A block whose failing paths run through hd gates gives up what pin swaps would gain there, which we have not measured.
+- Antenna repair joins diodes to the nets it repairs, and a long sleep branch or sleeping output may need one. A diode is no powered reader and antenna repair inserts nothing else, so block/antenna.tcl lifts the marks of the nets for each antenna repair, in the global route stage and after detailed routing, and sets them again after it. The cells keep their marks throughout.
 
 After the flow, three of the demo's checks read your block as well.
 
