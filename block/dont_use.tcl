@@ -7,13 +7,24 @@
 
 namespace eval dont_use {}
 
+# Whether a name or pattern of DONT_USE_CELLS covers MASTER, as
+# set_dont_use reads them
+proc dont_use::listed {master} {
+    foreach pattern $::env(DONT_USE_CELLS) {
+        if {[string match $pattern $master]} {
+            return 1
+        }
+    }
+    return 0
+}
+
 # The pg masters of the block that DONT_USE_CELLS leaves out, each of which
 # the resizer could turn into another configuration.
 proc dont_use::missing {} {
     set missing {}
     foreach inst [[ord::get_db_block] getInsts] {
         set master [[$inst getMaster] getName]
-        if {[string match pg_* $master] && $master ni $::env(DONT_USE_CELLS) && $master ni $missing} {
+        if {[string match pg_* $master] && ![listed $master] && $master ni $missing} {
             lappend missing $master
         }
     }

@@ -574,7 +574,7 @@ The tests in tests/test_block.tcl, tests/test_block_check.tcl and tests/test_blo
 The figures
 -----------
 
-The table gives the block from the ``make block`` that ``make check`` ran on this machine (8 cores, with no other flow running), printed by ``tclsh block/figures.tcl build/block/flow``.
+The table gives the block from the ``make block`` that ``make check`` ran on this machine (8 cores, with no other flow running), printed by ``tclsh block/figures.tcl build/block/flow``. The run of .ci/run in a clean clone of commit 599d5b7 gave the same final DEF byte for byte.
 
 =====================  ==============================================================
 figure                 value

@@ -129,6 +129,15 @@ test block_dont_use_applies_the_list_at_floorplan {
     expect [lsort [lrange $lines 1 end]] [list "seen: pg_nand2_1_s0 is dont_use" "seen: pg_nand2_1_s1 is dont_use"]
 }
 
+test block_dont_use_reads_patterns {
+    global root
+    lassign [block_hooks::run_body patterns $block_hooks::dont_use_body \
+        [list HOOK [file join $root block dont_use.tcl] DONT_USE_CELLS "pg_nand2_1_*"]] status lines
+    expect $status 0
+    expect [lsort [lrange $lines 1 end]] [list "seen: pg_nand2_1_s0 is dont_use" "seen: pg_nand2_1_s1 is dont_use" \
+        "seen: pg_nand2_1_s2 is dont_use"]
+}
+
 test block_dont_use_refuses_a_pg_master_left_out {
     global root
     lassign [block_hooks::run_body left_out $block_hooks::dont_use_body \
