@@ -31,12 +31,21 @@ proc refusal {script} {
     return $message
 }
 
+# The text of the file at PATH; a missing file is an error.
+proc file_text {path} {
+    if {![file readable $path]} {
+        error "no file $path"
+    }
+    set file [open $path]
+    set text [read $file]
+    close $file
+    return $text
+}
+
 # A copy of the file CASE at PATH with each FROM of EDITS replaced by its
 # TO. A FROM that the case lacks is an error, so no case passes unedited.
 proc edited_copy {case edits path} {
-    set file [open $case]
-    set text [read $file]
-    close $file
+    set text [file_text $case]
     foreach {from to} $edits {
         if {[string first $from $text] < 0} {
             error "no '$from' in [file tail $case]"
@@ -102,17 +111,6 @@ proc built_gds {} {
     if {$status != 0} {
         error "make gds failed: [lrange [split $output \n] end-4 end]"
     }
-}
-
-# The text of the file at PATH; a missing file is an error.
-proc file_text {path} {
-    if {![file readable $path]} {
-        error "no $path"
-    }
-    set file [open $path]
-    set text [read $file]
-    close $file
-    return $text
 }
 
 proc one_line {text} {

@@ -9,16 +9,9 @@ proc datasheets_test::generate {folder args} {
     return [run $folder [info nameofexecutable] [file join $::root doc datasheets.tcl] {*}$args]
 }
 
-proc datasheets_test::text {page} {
-    set file [open $page]
-    set text [read $file]
-    close $file
-    return $text
-}
-
 # The rows of the list-table TITLE in PAGE: label -> values, one a column.
 proc datasheets_test::table {page title} {
-    set lines [split [text $page] \n]
+    set lines [split [file_text $page] \n]
     set start [lsearch -exact $lines ".. list-table:: $title"]
     if {$start < 0} {
         error "[file tail $page] has no table '$title'"
@@ -45,7 +38,7 @@ proc datasheets_test::near {what actual expected tolerance {source "the Liberty 
 
 # The paragraph of PAGE that opens with START.
 proc datasheets_test::paragraph {page start} {
-    foreach paragraph [split [string map [list \n\n \x00] [text $page]] \x00] {
+    foreach paragraph [split [string map [list \n\n \x00] [file_text $page]] \x00] {
         if {[string first $start $paragraph] == 0} {
             return $paragraph
         }

@@ -52,16 +52,6 @@ proc energy_test::case {name} {
     return [file join $::root tests cases $name]
 }
 
-proc energy_test::read_text {path} {
-    if {![file readable $path]} {
-        error "energy: no file $path"
-    }
-    set file [open $path]
-    set text [read $file]
-    close $file
-    return $text
-}
-
 proc energy_test::number {value} {
     return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
 }
@@ -174,7 +164,7 @@ proc energy_test::kit_file {folder name} {
 
 proc energy_test::check_ports {netlist cell} {
     variable ports
-    set text [read_text $netlist]
+    set text [file_text $netlist]
     if {![regexp -line -nocase "^\\.subckt\\s+$cell\\s+(.*)\$" $text -> found]} {
         error "energy: $netlist has no .subckt $cell"
     }
@@ -302,7 +292,7 @@ proc energy_test::simulate {} {
     set folder [run_folder energy]
     set spinit [kit_file ngspice spinit]
     set file [open [file join $folder .spiceinit] w]
-    puts $file "* Written by tests/test_energy.tcl from $spinit\n[read_text $spinit]\nset num_threads=1"
+    puts $file "* Written by tests/test_energy.tcl from $spinit\n[file_text $spinit]\nset num_threads=1"
     close $file
     # A straight ramp's 20 to 80 % slew is 0.6 of its length.
     set fields [dict create MODELS [kit_file combined sky130.lib.spice] EXTRACTED $extracted \
@@ -310,7 +300,7 @@ proc energy_test::simulate {} {
         RAMP [format %.7g [expr {[dict get $middle slew] / 0.6}]] \
         LOAD [format %.7g [dict get $middle load]] \
         FIRST $first SECOND $second END $end STEP $step]
-    set text [fill [read_text [case energy_pg_nand2_1.sp]] $fields]
+    set text [fill [file_text [case energy_pg_nand2_1.sp]] $fields]
     set file [open [file join $folder deck.sp] w]
     puts $file "* Filled in by tests/test_energy.tcl from tests/cases/energy_pg_nand2_1.sp"
     puts -nonewline $file $text
@@ -375,7 +365,7 @@ test energy_fill_refuses_missing_and_unfilled_fields {
 
 test energy_output_refuses_failed_missing_garbled_and_cut {
     set names {rise_s1 fall_s1 woken_s1}
-    set good [energy_test::read_text [energy_test::case energy_output_good.out]]
+    set good [file_text [energy_test::case energy_output_good.out]]
     expect [energy_test::figures $good $names good] {rise_s1 -2.96306E-15 fall_s1 2.96318E-15 woken_s1 1.79994}
     foreach {name expected} {
         energy_output_failed.out "energy: failed: ngspice says 'meas tran woken_s1 find v(y_wake_s1) at=4.7e-09 failed!'"
@@ -385,13 +375,13 @@ test energy_output_refuses_failed_missing_garbled_and_cut {
         energy_output_missing.out "energy: missing: no figure fall_s1"
         energy_output_twice.out "energy: twice: the figure rise_s1 is echoed 2 times"
     } {
-        set text [energy_test::read_text [energy_test::case $name]]
+        set text [file_text [energy_test::case $name]]
         regexp {^energy_output_(.*)\.out$} $name -> where
         expect [refusal {energy_test::figures $text $names $where}] $expected
     }
     expect [refusal {energy_test::figures "" $names empty}] "energy: empty: the deck did not run to its end"
     set path [energy_test::case energy_output_none.out]
-    expect [refusal {energy_test::read_text $path}] "energy: no file $path"
+    expect [refusal {file_text $path}] "no file $path"
 }
 
 test energy_limits_just_inside_and_past {

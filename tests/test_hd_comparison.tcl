@@ -33,8 +33,8 @@ proc hd_comparison_test::stub_run {name edits} {
     }
     edited_copy [file join $cases hd_comparison_stubs.sp] $edits [file join $folder stubs.sp]
     set file [open [file join $folder run.sp] w]
-    puts -nonewline $file [bench_generators::text [file join $folder deck.sp]]
-    puts -nonewline $file [bench_generators::text [file join $folder stubs.sp]]
+    puts -nonewline $file [file_text [file join $folder deck.sp]]
+    puts -nonewline $file [file_text [file join $folder stubs.sp]]
     close $file
     lassign [run $folder ngspice -b run.sp] status output
     set file [open [file join $folder run.log] w]
