@@ -511,9 +511,10 @@ proc datasheets::isolation {sheet} {
         In the settled sleep state the highest Y over the input states is [sleep_pairs $sheet highest 1 V],\
         and an S0 input held between the rails drew microamps at tt in probe C1\
         (\"vuvia-header: design review table\", \"Probes of C1 to C3\").\
-        Just after SLEEP rises, Y rises above VPWR by up to [sleep_pairs $sheet above 1e3 mV].\
+        Just after SLEEP rises, with the inputs held, Y rises above VPWR by up to [sleep_pairs $sheet above 1e3 mV].\
         That is charge which SLEEP's rising edge couples into the floating VVDD,\
         and it drains away over milliseconds and longer, down to the settled levels.\
+        Inputs that switch while the cell sleeps couple more charge into the floating VVDD and Y and lift both further above VPWR.\
         These figures of the sleep bench come from [bench_source $sheet sleep_path sleep].\
         block/isolation.tcl finds every pg output that reaches a powered cell's input without isolation in a mapped netlist."
 }
@@ -546,6 +547,15 @@ proc datasheets::wake_from_sleep {sheet} {
         }
     }
     return [join $sentences " "]
+}
+
+# The corners the Liberty files cover
+proc datasheets::characterised {sheet} {
+    set corners [dict get $sheet corners]
+    set names [lmap corner [dict keys $corners] {char::corner_name [dict get $corners $corner conditions]}]
+    return "The cells are characterised at [join $names { and }] only, and at no cold corner.\
+        At 1.6 V the kit's own cells are slower at -40 C than at 100 C,\
+        so [file tail [dict get $corners ss liberty]] does not bound a block that must work cold."
 }
 
 proc datasheets::figure_table {sheet corner} {
@@ -617,7 +627,7 @@ proc datasheets::page {sheet} {
         S0 never sleeps, so its asleep leakage and wake-up cells are blank, though its SLEEP pin loads both header gates as in S1 and S2.\
         The twin has no SLEEP pin, so its SLEEP, asleep and wake-up cells are blank.\
         The Liberty files in lib/ are written by make lib and copied by make views, and the wake figures\
-        by make benches." ""
+        by make benches. [characterised $sheet]" ""
     foreach corner [dict keys [dict get $sheet corners]] {
         lappend lines {*}[figure_table $sheet $corner] ""
     }

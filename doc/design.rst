@@ -273,7 +273,7 @@ pg_oai21_1_s1  49.6                34.8                0.585           1.57     
 pg_oai21_1_s2  69.4                48.9                0.670           1.58            375           162
 =============  ==================  ==================  ==============  ==============  ============  ============
 
-Y does pass VPWR. SLEEP's rising edge couples into the floating VVDD, and Y follows through the pull-ups that are on, by 40 to 69 mV at tt (R20). The peak comes at the end of SLEEP's ramp and drains away slowly. For pg_nand2_1_s1 with A and B low, Y has fallen 5.3 mV from its 42 mV peak after 5 ms, and the deck stops if Y has not fallen 1 mV below its peak by the second half of the window. In a probe deck, not kept, the p+ drains of pg_nand2_1's Y passed 4.4 fA into the n-well at tt and 5.5 pA at ss when 0.1 V above it, of the order of a sleeping cell's own leakage (about 8 fA and 2.3 pA for pg_nand2_1_s1 with A and B low). The charge above the rail is about 1 fC. The judge therefore bounds Y at 0.1 V past either rail. Judged strictly, every cell fails above VPWR at both corners, and a low Y of pg_nand2_1 and pg_nor2_1 dips up to 0.2 mV below VGND as SLEEP rises. Test sleep_judge_strict_rails keeps that reading and is listed in tests/misses. Y settles at 0.43 to 0.79 V at tt and at 1.38 to 1.58 V at ss. At ss the settled Y of four cells already sits within 10 % of VDD of its value in every state, so the table gives no wake time for them. Everywhere else Y shows the function within 0.84 of the wake-up bench's time.
+Y does pass VPWR. SLEEP's rising edge couples into the floating VVDD, and Y follows through the pull-ups that are on, by 40 to 69 mV at tt (R20). The peak comes at the end of SLEEP's ramp and drains away slowly. For pg_nand2_1_s1 with A and B low, Y has fallen 5.3 mV from its 42 mV peak after 5 ms, and the deck stops if Y has not fallen 1 mV below its peak by the second half of the window. In a probe deck, not kept, the p+ drains of pg_nand2_1's Y passed 4.4 fA into the n-well at tt and 5.5 pA at ss when 0.1 V above it, of the order of a sleeping cell's own leakage (about 8 fA and 2.3 pA for pg_nand2_1_s1 with A and B low). The charge above the rail is about 1 fC. The judge therefore bounds Y at 0.1 V past either rail. The bench holds the inputs while the cell sleeps, and the bound covers only held inputs. Inputs that switch while the cell sleeps couple more charge into the floating VVDD and Y and lift both further above VPWR. Judged strictly, every cell fails above VPWR at both corners, and a low Y of pg_nand2_1 and pg_nor2_1 dips up to 0.2 mV below VGND as SLEEP rises. Test sleep_judge_strict_rails keeps that reading and is listed in tests/misses. Y settles at 0.43 to 0.79 V at tt and at 1.38 to 1.58 V at ss. At ss the settled Y of four cells already sits within 10 % of VDD of its value in every state, so the table gives no wake time for them. Everywhere else Y shows the function within 0.84 of the wake-up bench's time.
 
 The audits
 ==========
@@ -457,7 +457,7 @@ The table gives pg_nand2_1 beside sky130_fd_sc_hd__nand2_1 at the middle point o
      - 2268
      -
 
-At tt, S1 adds 40 % to d and S2 19 %, almost all of it on the rising edge, which goes through the header. The falling edges of the three configurations lie within 2 ps of each other. S0 is 5 % faster than hd's nand2_1, because its pull-ups are SVT. The same SVT pull-ups make S0 leak 119 times as much as hd's nand2_1 at tt, where hd's hvt pull-ups leak almost nothing. Asleep, S1 and S2 draw 1.24 pW, 0.49 % of S0's, and nearly all of that is the gate-induced drain leakage of the pull-ups with A and B high, which the headers do not cut (R19 in "vuvia-header: design review table"). At ss, at 100 C, S0 leaks less than hd's nand2_1.
+At tt, S1 adds 40 % to d and S2 19 %, almost all of it on the rising edge, which goes through the header. The falling edges of the three configurations lie within 2 ps of each other. S0 is 5 % faster than hd's nand2_1, because its pull-ups are SVT. The same SVT pull-ups make S0 leak 119 times as much as hd's nand2_1 at tt, where hd's hvt pull-ups leak almost nothing. Asleep, S1 and S2 draw 1.24 pW, 0.49 % of S0's, and nearly all of that is the gate-induced drain leakage of the pull-ups with A and B high, which the headers do not cut (R19 in "vuvia-header: design review table"). At ss, at 100 C, the kit's Liberty gives hd's nand2_1 more leakage than S0, but in one simulation on the same models S0 leaks 284 times as much (see "Beside the twin").
 
 The specification's rows bind the sleep leakage of S1 and S2 over that of S0, each the mean over input states with SLEEP high. ``signoff sim signoff/vuvia.toml leakage --corner tt`` gives 0.00492 for S1 and 0.00493 for S2, against a bound of 1.0.
 

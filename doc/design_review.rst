@@ -2,7 +2,7 @@
 vuvia-header: design review table
 =====================================
 
-This table follows each finding of the plan's review ("Design review of the architecture") and of the review cases that came later, from the failing case to the test or run that covers it. Findings R1 to R12 are the plan review's. R13 to R18 came from sign-off runs of our first build and from reading its layout, R19 and R20 from the tests of the characterisation, R21 from the demo block, R22 to R24 from the sign-off runs and the demo block of the three functions that joined pg_nand2_1 in step 4, R25 to R27 from running the block recipe on a design that is not ours, and R28 and R29 from the audits of step 5. C1 to C3 are the cases of the second review of the plan. G1 to G3 are the plan's findings of the scale case ("Design review of the architecture", "Findings of the scale case"), a block of 1290 pg cells that is not in this repository, each with a case of our own in the demo block. A finding whose part is not built yet names the step of the plan ("vuvia-header: architecture", Order of work) that builds it, and stays in signoff/pending until its test exists.
+This table follows each finding of the plan's review ("Design review of the architecture") and of the review cases that came later, from the failing case to the test or run that covers it. Findings R1 to R12 are the plan review's. R13 to R18 came from sign-off runs of our first build and from reading its layout, R19 and R20 from the tests of the characterisation, R21 from the demo block, R22 to R24 from the sign-off runs and the demo block of the three functions that joined pg_nand2_1 in step 4, R25 to R27 from running the block recipe on a design that is not ours, R28 and R29 from the audits of step 5, and R30 from a review of the documents. C1 to C3 are the cases of the second review of the plan. G1 to G3 are the plan's findings of the scale case ("Design review of the architecture", "Findings of the scale case"), a block of 1290 pg cells that is not in this repository, each with a case of our own in the demo block. A finding whose part is not built yet names the step of the plan ("vuvia-header: architecture", Order of work) that builds it, and stays in signoff/pending until its test exists.
 
 Unless a row says otherwise, "the sign-off run" is ``signoff run signoff/vuvia.toml`` on the row cells, as ``make check`` runs it.
 
@@ -163,6 +163,11 @@ Findings
      - major
      - audit/rules.tcl adds pfethvt beside pfet in poly.7's statements, and states difftap.8 again on Magic's CIF layers over the diffusion and channels of every pFET
      - tests audit_rules_poly_7_hvt_past_framed and audit_rules_difftap_8_hvt_channel_framed fail as the same cases drawn with pfet_01v8 do; test audit_rules_adds_pfethvt_to_poly_7
+   * - R30
+     - the documents gave Y above VPWR in sleep, the ss Liberty as slow bound and S0's ss leakage beside hd's nand2_1 without their conditions
+     - minor
+     - each names its condition: held inputs, two corners only, the kit's Liberty
+     - none, documents only
    * - C1
      - an S0 gate read by a sleeping S1 or S2 gate draws microamps through its whole sleep
      - major

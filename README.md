@@ -33,7 +33,7 @@ Kit DRC and LVS judge the layouts against the kit's rules. Two audits of our own
 | --- | --- |
 | mag/ | the layouts, written by Magic from our Tcl PCells |
 | lef/ | the LEF abstracts and the site pgdbl |
-| lib/ | Liberty at tt (vuvia__tt_025C_1v80.lib) and ss (vuvia__ss_100C_1v60.lib), from our ngspice runs |
+| lib/ | Liberty at tt (vuvia__tt_025C_1v80.lib) and ss (vuvia__ss_100C_1v60.lib) only, from our ngspice runs. No cold corner is characterised, and at 1.6 V the kit's own cells are slower at -40 C than at 100 C, so the ss file does not bound a block that must work cold. |
 | lib/synth/ | the synthesis Liberty, whose areas are virtual; for synthesis only, never for timing sign-off |
 | verilog/ | one model per cell, with the Liberty's middle delays in its specify block |
 
